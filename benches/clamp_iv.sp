@@ -2,9 +2,9 @@ core I-V with ILIM from the reference
 * The blocks are placed as in the top, so the core's rail pin can be probed. RF pins at DC.
 vsupply supply 0 1.0
 rsupply supply vrail 1
-xcore 0 0 vrail ilim 0 core
+xcore 0 0 vrail ithr ilim good trim0 trim1 trim2 trim3 0 core
 xbias vrail ilim ithr icmp 0 bias
-xpgood vrail ithr icmp trim0 trim1 trim2 trim3 pg 0 pgood
+xpgood vrail ithr icmp trim0 trim1 trim2 trim3 pg good 0 pgood
 xcw_ilim ilim 0 cparasitic c=19f
 cpg pg 0 10f
 

@@ -1,8 +1,8 @@
 limiter loop gain while clamping, Tian probe at the rail
 * vprobe breaks the rail between the core's pin (a) and the rest (b), and iprobe injects into b.
-xcore 0 0 a ilim 0 core
+xcore 0 0 a ithr ilim good 0 0 0 b 0 core
 xbias b ilim ithr icmp 0 bias
-xpgood b ithr icmp 0 0 0 b pg 0 pgood
+xpgood b ithr icmp 0 0 0 b pg good 0 pgood
 xcw_ilim ilim 0 cparasitic c=19f
 cpg pg 0 10f
 vprobe a b dc 0 ac 0

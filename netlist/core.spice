@@ -1,7 +1,7 @@
 * RECTIFIER AND LIMITER (DRAWN CELL)
-.subckt core RFP RFN VRAIL ILIM VSS
+.subckt core RFP RFN VRAIL VT ILIM EN TRIM0 TRIM1 TRIM2 TRIM3 VSS
 xrect RFP RFN VRAIL VSS rectifier
-xlim VRAIL ILIM VSS limiter
+xlim VRAIL ILIM VSS VT EN TRIM0 TRIM1 TRIM2 TRIM3 limiter
 
 * wire loads until extracted
 * rail strap from stage 3 to the clamp drain, about 60 um of Metal2

@@ -1,8 +1,8 @@
 * FRONT END TOP
 .subckt harvester RFP RFN VRAIL PG TRIM0 TRIM1 TRIM2 TRIM3 VSS
-xcore RFP RFN VRAIL ILIM VSS core
+xcore RFP RFN VRAIL ITHR ILIM GOOD TRIM0 TRIM1 TRIM2 TRIM3 VSS core
 xbias VRAIL ILIM ITHR ICMP VSS bias
-xpgood VRAIL ITHR ICMP TRIM0 TRIM1 TRIM2 TRIM3 PG VSS pgood
+xpgood VRAIL ITHR ICMP TRIM0 TRIM1 TRIM2 TRIM3 PG GOOD VSS pgood
 
 * wire loads between blocks
 * ILIM runs about 150 um from the reference to the core

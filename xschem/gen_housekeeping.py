@@ -150,7 +150,7 @@ def bias(p):
 
 
 def pgood(p):
-    sh = Sheet(["VRAIL", "ITHR", "ICMP", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "PG", "VSS"])
+    sh = Sheet(["VRAIL", "ITHR", "ICMP", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "PG", "GOOD", "VSS"])
     g = Grid(sh)
     n, pm = placers(sh, g)
 

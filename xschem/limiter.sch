@@ -7,6 +7,12 @@ E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VRAIL}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=ILIM}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=VSS}
+C {iopin.sym} -400 -510 0 0 {name=p4 lab=VT}
+C {iopin.sym} -400 -480 0 0 {name=p5 lab=EN}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=TRIM0}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=TRIM1}
+C {iopin.sym} -400 -390 0 0 {name=p8 lab=TRIM2}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=TRIM3}
 T {STACK} -20 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MS1 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -350 0 1 {name=l1 lab=N1}

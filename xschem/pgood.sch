@@ -13,7 +13,8 @@ C {iopin.sym} -400 -120 0 0 {name=p5 lab=TRIM1}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=TRIM2}
 C {iopin.sym} -400 -80 0 0 {name=p7 lab=TRIM3}
 C {iopin.sym} -400 -60 0 0 {name=p8 lab=PG}
-C {iopin.sym} -400 -40 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -400 -40 0 0 {name=p9 lab=GOOD}
+C {iopin.sym} -400 -20 0 0 {name=p10 lab=VSS}
 T {THRESHOLD} -100 -150 0 0 0.5 0.5 {}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RT1 w=0.5e-6 l=57.637e-6 model=rhigh body=VSS spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ITHR}
