@@ -24,15 +24,29 @@ rload vrail 0 1meg
 cstore vrail 0 100p
 
 .save v(vrail) v(pg)
-.tran 50p 16u 0 52p uic
+.tran 50p 20u 0 52p uic
 .control
+* The run stops 3 us after PG rises, by which time the clamp has caught the rail, because
+* the RF transient costs about a minute a microsecond. Without PG it runs to 20 us.
+stop when v(pg) > 0.5
 run
+let tpg = time[length(time) - 1]
+delete all
+if tpg < 19.9u
+  let tend = tpg + 3u
+  stop when time > $&tend
+  resume
+end
+let tlast = time[length(time) - 1]
+let tavg = tlast - 0.1u
 meas tran vrail_max_v max v(vrail)
-meas tran rail_end avg v(vrail) from=15.9u to=16u
-meas tran pg_end avg v(pg) from=15.9u to=16u
+meas tran rail_end avg v(vrail) from=$&tavg to=$&tlast
+meas tran pg_end avg v(pg) from=$&tavg to=$&tlast
 let pg_frac = pg_end / rail_end
+let tpg_us = 1e6 * tpg
 echo "pg_frac = $&pg_frac"
 echo "vrail_end_v = $&rail_end"
 echo "vrail_max_v = $&vrail_max_v"
+echo "tpg_us = $&tpg_us"
 .endc
 .end

@@ -13,6 +13,7 @@ MEASURED = 200
 POINTS_PER_CYCLE = 40
 STORE_F = 1e-9
 MID_CODE = 8
+PORT_OHM = 50.0
 
 
 def dbm_to_w(dbm):
@@ -46,20 +47,37 @@ def deck(amplitude, precharge, rload, code=MID_CODE, data="steady.dat"):
         f".ic v(vrail)={precharge:.6g} v(store)={precharge:.6g}"
         f" v(xh.xcore.xrect.v1)={precharge / 3:.6g} v(xh.xcore.xrect.v2)={2 * precharge / 3:.6g}",
         ".options method=gear reltol=1e-4",
-        ".save v(rfp) v(rfn) i(vsense_p) i(vsense_n) v(vrail) i(vstore)",
+        ".save v(rfp) v(rfn) i(vsense_p) i(vsense_n) v(vrail) i(vstore)"
+        " v(port_p) v(port_n) i(lmatch_p) i(lmatch_n)",
         f".tran {step:.9g} {stop:.12g} {start:.12g} {step:.9g}",
         ".control",
         "run",
-        f"wrdata {data} v(rfp) i(vsense_p) v(rfn) i(vsense_n) v(vrail) i(vstore)",
+        f"wrdata {data} v(rfp) i(vsense_p) v(rfn) i(vsense_n) v(vrail) i(vstore)"
+        " v(port_p) i(lmatch_p) v(port_n) i(lmatch_n)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def available_w(amplitude):
+    """Available power of the 50 ohm port for a differential open-circuit peak."""
+    return amplitude ** 2 / (8.0 * PORT_OHM)
+
+
+def port_power(path):
+    """Mean power leaving the port into the L-match over the measured window."""
+    time, columns = ngspice.read_wrdata(path, 10)
+    vp, ip, vn, inn = columns[6:10]
+    stop = time[-1]
+    start = max(stop - MEASURED * PERIOD, time[0])
+    return waveform.window_mean(time, vp * ip + vn * inn, start, stop)
+
+
 def measure(path, rload):
     """Delivered power, capacitor and load currents and output power over the window."""
-    time, (vp, ip, vn, inn, vrail, istore) = ngspice.read_wrdata(path, 6)
+    time, columns = ngspice.read_wrdata(path, 10)
+    vp, ip, vn, inn, vrail, istore = columns[:6]
     start, stop = waveform.cycles_window(PERIOD, CYCLES, MEASURED)
     if abs(time[-1] - stop) > 1e-3 * PERIOD:
         raise waveform.MeasureError(f"the run ended at {time[-1]:g} s, not at {stop:g} s")
@@ -108,11 +126,16 @@ def main(argv=None):
     if point is None:
         return 1
     target = dbm_to_w(args.prf_dbm)
+    available = available_w(point.amplitude)
+    leaving = port_power(folder / point.data)
     print(f"pce_pct = {steady.efficiency_pct(point):.4f}")
     print(f"vrail_v = {point.rail_v:.5f}")
     print(f"pdel_uw = {1e6 * point.delivered_w:.4f}")
     print(f"pdel_error_pct = {100 * abs(point.power_error(target)):.4f}")
     print(f"icap_error_pct = {100 * abs(point.current_error()):.4f}")
+    print(f"vrail_error_mv = {1e3 * abs(point.rail_error_v):.4f}")
+    print(f"delivered_share_pct = {100 * point.delivered_w / available:.3f}")
+    print(f"port_share_pct = {100 * leaving / available:.3f}")
     print(f"asrc_v = {point.amplitude:.5f}")
     print(f"runs = {count}")
     return 0
@@ -131,6 +154,7 @@ def settle(folder, prf_dbm, rload, precharge=None):
         ngspice.run(deck(amplitude, precharge, rload, data=f"{name}.dat"), folder, name)
         values = measure(Path(folder) / f"{name}.dat", rload)
         point = steady.Point(amplitude, precharge, *values)
+        point.data = f"{name}.dat"
         runs.append(point)
         print(f"# {name}: asrc {amplitude:.5g} V, pre-charge {precharge:.4f} V, "
               f"delivered {1e6 * point.delivered_w:.3f} uW, cap {1e9 * point.cap_current_a:.2f} nA, "

@@ -16,6 +16,7 @@ class Point:
     load_current_a: float
     output_w: float
     rail_v: float
+    rail_error_v: float = None   # set by the search once the rail's conductance is known
 
     def power_error(self, target_w):
         return self.delivered_w / target_w - 1.0
@@ -24,22 +25,29 @@ class Point:
         return self.cap_current_a / self.load_current_a
 
 
-def search(simulate, target_w, amplitude, precharge, tolerance=0.01, iterations=20,
-           rail_range=(0.05, 1.6), step_v=0.15, power_window=0.05):
+def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolerance_v=1e-3,
+           iterations=20, rail_range=(0.05, 1.6), step_v=0.15, power_window=0.05,
+           exponent_range=(1.0, 8.0), probe_v=0.005):
     """Find the source amplitude and pre-charge at which `target_w` is delivered and the
-    storage capacitor carries no mean current.
+    rail is at rest.
 
-    simulate(amplitude, precharge) returns a Point. Both errors are relative: delivered
-    power against the target, and the capacitor's mean current against the load current.
-    The amplitude follows a square law on delivered power. The pre-charge is a bracketed
-    root search on the capacitor current, since a clamping limiter makes that current
-    exponential in the rail and an unguarded Newton step overshoots. Returns the converged
-    point and every point run; raises SearchError when the count runs out.
+    simulate(amplitude, precharge) returns a Point. Delivered power must be within
+    `tolerance` of the target. The rail is judged by the error that the capacitor's residual
+    current implies, that current over the rail's conductance, which two pre-charges run
+    near the target power give. A relative test on the current alone cannot close on a
+    clamped rail, where the node carries tens of microamps into tens of millisiemens.
+
+    The amplitude follows the power law measured between the last two runs, because on a
+    clamped rail delivered power grows as the fourth power of the source and a square-law
+    step rings. The pre-charge is a bracketed root search on the capacitor current, and
+    only points run near the target power bound the bracket. Returns the converged point
+    and every point run; raises SearchError when the count runs out.
     """
     if target_w <= 0 or amplitude <= 0:
         raise SearchError("target power and starting amplitude must be positive")
     low, high = rail_range
     rail = min(max(precharge, low), high)
+    exponent = 2.0
     history = []
     for _ in range(iterations):
         point = simulate(amplitude, rail)
@@ -48,19 +56,77 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, iterations=
             raise SearchError(f"delivered power is {point.delivered_w:g} W, not positive")
         if point.load_current_a <= 0:
             raise SearchError("load current is not positive")
-        if _converged(point, target_w, tolerance):
-            return point, history
-        amplitude *= math.sqrt(target_w / point.delivered_w)
-        rail = _next_rail(history, target_w, power_window, step_v, low, high)
+
+        near = [p for p in history if abs(p.power_error(target_w)) <= power_window]
+        best = _settled(near, target_w, tolerance, rail_tolerance_v)
+        if best is not None:
+            return best, history
+
+        exponent = _power_law(history, exponent, exponent_range)
+        amplitude = point.amplitude * (target_w / point.delivered_w) ** (1.0 / exponent)
+        rail = _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high)
+    last = history[-1]
+    implied = "unknown" if last.rail_error_v is None else f"{1e3 * last.rail_error_v:.2f} mV"
     raise SearchError(f"no steady state within {iterations} runs: power error "
-                      f"{100 * history[-1].power_error(target_w):.2f} %, capacitor current error "
-                      f"{100 * history[-1].current_error():.2f} %")
+                      f"{100 * last.power_error(target_w):.2f} %, implied rail error {implied}")
 
 
-def _bracket(usable, history):
+def conductance(point, others, span_v=0.02):
+    """Rail conductance from the point and the nearest other pre-charge, or None.
+
+    The other run must lie within span_v, because a chord across a clamp's exponential
+    reads the conductance too high below and too low above.
+    """
+    best = None
+    for other in others:
+        gap = abs(other.rail_v - point.rail_v)
+        if other is point or gap < 1e-5 or gap > span_v:
+            continue
+        if best is None or abs(other.rail_v - point.rail_v) < abs(best.rail_v - point.rail_v):
+            best = other
+    if best is None:
+        return None
+    slope = -(point.cap_current_a - best.cap_current_a) / (point.rail_v - best.rail_v)
+    return slope if slope > 0 else None
+
+
+def _settled(near, target_w, tolerance, rail_tolerance_v):
+    """The near point with the smallest implied rail error that meets both tests, or None."""
+    found = None
+    for point in near:
+        g = conductance(point, near)
+        if g is None:
+            continue
+        point.rail_error_v = point.cap_current_a / g
+        if abs(point.power_error(target_w)) > tolerance:
+            continue
+        if abs(point.rail_error_v) > rail_tolerance_v:
+            continue
+        if found is None or abs(point.rail_error_v) < abs(found.rail_error_v):
+            found = point
+    return found
+
+
+def _power_law(history, exponent, exponent_range):
+    """Exponent of delivered power on source amplitude from the last two runs."""
+    if len(history) < 2:
+        return exponent
+    a, b = history[-2], history[-1]
+    ratio = b.amplitude / a.amplitude
+    # the rail moves delivered power too, so only runs at nearly one rail give the law
+    if abs(math.log(ratio)) < 1e-3 or abs(b.rail_v - a.rail_v) > 0.02:
+        return exponent
+    estimate = math.log(b.delivered_w / a.delivered_w) / math.log(ratio)
+    lowest, highest = exponent_range
+    if not lowest <= estimate <= highest:
+        return exponent
+    return estimate
+
+
+def _bracket(near, history):
     """A pre-charge inside the sign change of the capacitor current, or None."""
-    charging = [p for p in usable if p.current_error() > 0]
-    discharging = [p for p in usable if p.current_error() < 0]
+    charging = [p for p in near if p.cap_current_a > 0]
+    discharging = [p for p in near if p.cap_current_a < 0]
     if not (charging and discharging):
         return None
     below = max(charging, key=lambda p: p.precharge)
@@ -68,7 +134,7 @@ def _bracket(usable, history):
     if below.precharge >= above.precharge:
         return None
     width = above.precharge - below.precharge
-    f_below, f_above = below.current_error(), above.current_error()
+    f_below, f_above = below.cap_current_a, above.cap_current_a
     guess = below.precharge + width * f_below / (f_below - f_above)
     # an end kept for two runs in a row means regula falsi is creeping from the other side,
     # as it does against the clamp's exponential, so bisect instead
@@ -79,33 +145,37 @@ def _bracket(usable, history):
     return min(max(guess, below.precharge + margin), above.precharge - margin)
 
 
-def _next_rail(history, target_w, power_window, step_v, low, high):
-    """The next pre-charge: inside the bracket once the capacitor current has changed sign."""
+def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high):
+    """The next pre-charge, from points run near the target power only.
+
+    A point run far from the target power settles elsewhere, so it never bounds the bracket.
+    """
     point = history[-1]
-    # points run near the target power first, every point when those do not bracket the root
-    near = [p for p in history if abs(p.power_error(target_w)) <= power_window]
-    for usable in (near, history):
+    # points within a looser window bound the bracket only where the near ones do not
+    loose = [p for p in history if abs(p.power_error(target_w)) <= 4 * power_window]
+    for usable in (near, loose):
         bracket = _bracket(usable, history)
         if bracket is not None:
             return bracket
-    usable = near or history
-    slope = -2.0 / max(point.precharge, 0.1)
-    if len(usable) >= 2:
-        a, b = usable[-2], usable[-1]
-        if abs(b.precharge - a.precharge) > 1e-6:
-            estimate = (b.current_error() - a.current_error()) / (b.precharge - a.precharge)
-            if estimate < 0:
-                slope = estimate
-    step = -point.current_error() / slope
+    if point not in loose:
+        # far from the target power the rail's rest point is unknown, so the rail is held
+        # while the amplitude moves, which also gives the power law
+        return point.precharge
+    usable = near if point in near else [point]
+    g = conductance(point, usable)
+    if g is not None:
+        step = point.cap_current_a / g
+    else:
+        # no slope near the target yet: the load's own conductance twice over, and never
+        # less than a probe step, so that the next run gives a slope
+        step = point.current_error() * point.precharge / 2
+        if abs(step) < probe_v:
+            step = math.copysign(probe_v, point.cap_current_a)
     step = max(-step_v, min(step_v, step))
     rail = min(max(point.precharge + step, low), high)
     if abs(rail - point.precharge) < 1e-9:
         raise SearchError(f"the pre-charge is pinned at the end of {low:g} to {high:g} V")
     return rail
-
-
-def _converged(point, target_w, tolerance):
-    return abs(point.power_error(target_w)) <= tolerance and abs(point.current_error()) <= tolerance
 
 
 def efficiency_pct(point):

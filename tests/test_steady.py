@@ -1,6 +1,7 @@
 import math
 
 import pytest
+from scipy.optimize import brentq
 
 from harvest.steady import Point, SearchError, efficiency_pct, search
 
@@ -17,6 +18,11 @@ def thevenin(open_per_volt=6.0, rout=60e3, rin=3200.0, rload=100e3, clamp=None, 
         return Point(amplitude, precharge, delivered, cap, load, precharge ** 2 / rload + precharge * cap,
                      precharge)
     return simulate
+
+
+def settled_rail(simulate, amplitude):
+    """The true rest point of the model at the given source amplitude."""
+    return brentq(lambda v: simulate(amplitude, v).cap_current_a, 0.01, 5.0, xtol=1e-7)
 
 
 def test_known_steady_state():
@@ -36,7 +42,8 @@ def test_clamped_rail_converges():
     simulate = thevenin(open_per_volt=9.0, rload=1e6, clamp=clamp)
     point, _ = search(simulate, 100e-6, amplitude=0.3, precharge=1.2)
     assert 1.1 < point.rail_v < 1.35
-    assert abs(point.cap_current_a / point.load_current_a) <= 0.01
+    assert abs(point.rail_v - settled_rail(simulate, point.amplitude)) <= 1.5e-3
+    assert abs(point.rail_error_v) <= 1e-3
 
 
 def test_no_zero_fails():
@@ -74,7 +81,7 @@ def test_steep_clamp_converges():
     steep = thevenin(open_per_volt=11.0, rout=8e3, clamp=clamp)
     point, history = search(steep, 25e-6, amplitude=0.11, precharge=1.0)
     assert 1.0 < point.rail_v < 1.3
-    assert abs(point.cap_current_a / point.load_current_a) <= 0.01
+    assert abs(point.rail_v - settled_rail(steep, point.amplitude)) <= 1.5e-3
     assert len(history) <= 16
 
 
@@ -84,13 +91,35 @@ def test_power_that_moves_with_the_rail_converges():
     simulate = thevenin(open_per_volt=20.0, rout=60e3, rload=1e6, clamp=clamp, rin_per_volt=2.0)
     point, history = search(simulate, 6.3e-6, amplitude=0.058, precharge=1.25)
     assert abs(point.delivered_w / 6.3e-6 - 1) <= 0.01
-    assert abs(point.cap_current_a / point.load_current_a) <= 0.01
+    assert abs(point.rail_v - settled_rail(simulate, point.amplitude)) <= 1.5e-3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the square-law amplitude update rings when delivered "
-                   "power grows as the fourth power of the source, as at -22 dBm with the rail clamped")
 def test_steep_power_law_converges():
     # delivered power as the fourth power of the source, as when the rail is clamped
     point, history = search(thevenin(exponent=4.0), 25e-6, amplitude=0.3, precharge=0.5)
     assert abs(point.delivered_w / 25e-6 - 1) <= 0.01
     assert len(history) <= 12
+
+
+def test_stale_point_does_not_bound_the_bracket():
+    # The first run, at half the target power, discharges at the starting pre-charge while
+    # the target power still charges there, so it must not bound the bracket from above.
+    clamp = lambda v: 1e-9 * math.exp((v - 0.95) / 0.0125)
+    simulate = thevenin(open_per_volt=20.0, rout=60e3, rload=1e6, clamp=clamp)
+    target = 100e-6
+    half = math.sqrt(2.0 * 3200.0 * target / 2.0) / 4.0
+    start = 0.5 * (settled_rail(simulate, half) + settled_rail(simulate, half * math.sqrt(2.0)))
+    assert simulate(half, start).cap_current_a < 0
+    point, history = search(simulate, target, amplitude=half, precharge=start)
+    assert abs(point.rail_v - settled_rail(simulate, point.amplitude)) <= 1.5e-3
+    assert point.rail_v > start
+
+
+def test_rail_error_needs_two_precharges():
+    # one run alone gives no conductance, so it never counts as settled
+    simulate = thevenin()
+    amplitude = math.sqrt(2.0 * 3200.0 * 25e-6) / 4.0
+    rest = settled_rail(simulate, amplitude)
+    point, history = search(simulate, 25e-6, amplitude=amplitude, precharge=rest)
+    assert len(history) >= 2
+    assert abs(point.rail_error_v) <= 1e-3
