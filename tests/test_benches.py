@@ -148,7 +148,7 @@ def test_slow_ramp_holds_and_length():
     assert ramp_time == pytest.approx(10e-3, rel=1e-9)
 
 
-def write_steady(path, rail=1.0, rload=1e5, drift=0.0, pin_peak=0.4, rin=3200.0):
+def write_steady(path, rail=1.0, rload=1e5, drift=0.0, pin_peak=0.4, rin=3200.0, port_peak=0.1):
     period = rf_steady.PERIOD
     time = np.linspace((rf_steady.CYCLES - rf_steady.MEASURED) * period, rf_steady.CYCLES * period, 40001)
     phase = 2 * np.pi * time / period
@@ -157,8 +157,12 @@ def write_steady(path, rail=1.0, rload=1e5, drift=0.0, pin_peak=0.4, rin=3200.0)
     vn, inn = -vp, -ip
     vrail = np.full_like(time, rail)
     istore = np.full_like(time, drift)
+    # the port into a 50 ohm differential match, a quarter cycle ahead of the pins
+    port_p = 0.5 * port_peak * np.cos(phase)
+    port_i = port_p / 25.0
     with open(path, "w") as out:
-        for row in zip(time, vp, time, ip, time, vn, time, inn, time, vrail, time, istore):
+        for row in zip(time, vp, time, ip, time, vn, time, inn, time, vrail, time, istore,
+                       time, port_p, time, port_i, time, -port_p, time, -port_i):
             out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -170,6 +174,15 @@ def test_steady_measure_known(tmp_path):
     assert load == pytest.approx(1e-5, rel=1e-6)
     assert output == pytest.approx(1e-5 + 1e-7, rel=1e-6)
     assert rail == pytest.approx(1.0)
+
+
+def test_port_power_and_available_power(tmp_path):
+    write_steady(tmp_path / "s.dat", port_peak=0.1)
+    assert rf_steady.port_power(tmp_path / "s.dat") == pytest.approx(0.1 ** 2 / 100.0, rel=2e-3)
+    # a matched port takes exactly the available power
+    assert rf_steady.available_w(0.2) == pytest.approx(0.1 ** 2 / 100.0, rel=1e-9)
+    write_steady(tmp_path / "t.dat", port_peak=0.05)
+    assert rf_steady.port_power(tmp_path / "t.dat") == pytest.approx(0.05 ** 2 / 100.0, rel=2e-3)
 
 
 def test_steady_measure_swapped_sense_gives_negative_power(tmp_path):
