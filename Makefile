@@ -44,6 +44,7 @@ results:
 cpu:
 	$(PYTHON) -m harvest.cpu_report --corner slow_cold
 	$(PYTHON) -m harvest.cpu_report --corner tt
+	@for config in $(RUNS); do $(PYTHON) -m harvest.cpu_report --total --spec build/signoff/$$(basename $$config .toml)/spec || exit 1; done
 
 clean:
 	rm -rf build

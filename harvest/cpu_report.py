@@ -34,15 +34,35 @@ def report(spec, corner):
     return "\n".join(lines)
 
 
+def total(spec):
+    """Seconds summed over every run folder of a sign-off run, and the number of runs.
+
+    Each run is one ngspice process at a time, so its wall time is its core time.
+    """
+    seconds, runs = 0.0, 0
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            seconds += folder_times(run)[0]
+            runs += 1
+    if not runs:
+        raise ValueError(f"{spec} holds no run folders")
+    return seconds, runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", default="build/signoff/harvest/spec")
     parser.add_argument("--corner", default="slow_cold")
+    parser.add_argument("--total", action="store_true", help="sum the core time of every run")
     args = parser.parse_args(argv)
     spec = Path(args.spec)
     if not spec.is_dir():
         print(f"{spec} is not a run folder", file=sys.stderr)
         return 1
+    if args.total:
+        seconds, runs = total(spec)
+        print(f"{spec}: {runs} runs, {seconds:.0f} core seconds")
+        return 0
     print(report(spec, args.corner))
     return 0
 

@@ -63,6 +63,50 @@ def solve_lowpass(z_chip, frequency=FREQUENCY, coil_q=COIL_Q, port_ohm=PORT_OHM)
     return best
 
 
+def solve_highpass(z_chip, frequency=FREQUENCY, coil_q=COIL_Q, port_ohm=PORT_OHM):
+    """Balanced high-pass L-match: a coil across the pins and a capacitor in each feed.
+
+    The coil's loss is a parallel conductance 1 / (Q omega L). Returns (L, C of each feed
+    capacitor, share of the available power that reaches the pins).
+    """
+    omega = 2.0 * math.pi * frequency
+    y_chip = 1.0 / complex(z_chip)
+    g, b_chip = y_chip.real, y_chip.imag
+    if g <= 0:
+        raise ValueError("the pins must absorb power")
+
+    # x is the coil's susceptance magnitude; the port needs Re(1 / Y) = R_port
+    def residual(x):
+        total = complex(g + x / coil_q, b_chip - x)
+        return (1.0 / total).real - port_ohm
+
+    grid = np.geomspace(max(b_chip, 1e-9) * 1.0001, 1e3 * max(g, b_chip), 4000)
+    values = [residual(x) for x in grid]
+    for low, high, f_low, f_high in zip(grid, grid[1:], values, values[1:]):
+        if f_low * f_high <= 0:
+            break
+    else:
+        raise ValueError("no high-pass match exists with this coil Q")
+    for _ in range(200):
+        mid = 0.5 * (low + high)
+        if residual(low) * residual(mid) <= 0:
+            high = mid
+        else:
+            low = mid
+    x = 0.5 * (low + high)
+    total = complex(g + x / coil_q, b_chip - x)
+    reactance = (1.0 / total).imag
+    capacitance = 2.0 / (omega * reactance)
+    return 1.0 / (omega * x), capacitance, g / (g + x / coil_q)
+
+
+def highpass_impedance(z_chip, inductance, capacitance, frequency=FREQUENCY, coil_q=COIL_Q):
+    """Differential impedance that the port sees through the high-pass match."""
+    omega = 2.0 * math.pi * frequency
+    y_coil = complex(1.0 / (coil_q * omega * inductance), -1.0 / (omega * inductance))
+    return 2.0 / (1j * omega * capacitance) + 1.0 / (1.0 / complex(z_chip) + y_coil)
+
+
 def input_impedance(z_chip, inductance, capacitance, frequency=FREQUENCY, coil_q=COIL_Q):
     """Differential impedance that the port sees through the match."""
     omega = 2.0 * math.pi * frequency
@@ -84,8 +128,11 @@ def main(argv=None):
     omega = 2.0 * math.pi * FREQUENCY
     inductance, capacitance, share = solve_lowpass(z_chip)
     print(f"pins: {1 / y_chip.real:.1f} ohm in parallel with {1e12 * y_chip.imag / omega:.4f} pF")
-    print(f"coil each {1e9 * inductance:.2f} nH, shunt {1e15 * capacitance:.1f} fF, "
+    print(f"low-pass: coil each {1e9 * inductance:.2f} nH, shunt {1e15 * capacitance:.1f} fF, "
           f"share at the pins {100 * share:.1f} %")
+    inductance, capacitance, share = solve_highpass(z_chip)
+    print(f"high-pass: coil across the pins {1e9 * inductance:.2f} nH, feed capacitors "
+          f"{1e15 * capacitance:.1f} fF each, share at the pins {100 * share:.1f} %")
     return 0
 
 

@@ -29,3 +29,16 @@ def test_folder_without_command_fails(tmp_path):
     (tmp_path / "run" / "run.log").write_text("No. of Data Rows : 5\n")
     with pytest.raises(ValueError):
         cpu_report.folder_times(tmp_path / "run")
+
+
+def test_total_sums_every_run(tmp_path):
+    make_run(tmp_path / "idle" / "slow_cold", 1000.0, 1010.0, [400])
+    make_run(tmp_path / "idle" / "tt", 1000.0, 1100.0, [10])
+    make_run(tmp_path / "loop" / "tt", 2000.0, 2030.0, [10])
+    seconds, runs = cpu_report.total(tmp_path)
+    assert seconds == pytest.approx(140.0) and runs == 3
+
+
+def test_total_of_empty_folder_fails(tmp_path):
+    with pytest.raises(ValueError):
+        cpu_report.total(tmp_path)

@@ -54,3 +54,12 @@ def test_short_or_broken_waveform_fails():
 def test_capacitive_pins_beyond_the_match_fail():
     with pytest.raises(ValueError):
         solve_lowpass(parallel(8300.0, 5e-12))
+
+
+def test_highpass_gives_fifty_ohm_and_passes_less():
+    from harvest.match import highpass_impedance, solve_highpass
+    z = parallel(7570.0, 0.1307e-12)
+    inductance, capacitance, share = solve_highpass(z)
+    assert highpass_impedance(z, inductance, capacitance) == pytest.approx(50.0 + 0j, abs=1e-6)
+    assert share < solve_lowpass(z)[2]
+    assert 0.5 < share < 0.65
