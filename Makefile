@@ -40,6 +40,7 @@ signoff: netlists
 # after a whole run: the README's results and the CPU table of doc/cpu.rst
 results:
 	$(PYTHON) -m harvest.results --run "$(RUN)"
+	$(PYTHON) -m harvest.results --run "$(RUN)" --table build/signoff/crossings/spec/table.md --readme doc/crossings.rst
 
 cpu:
 	$(PYTHON) -m harvest.cpu_report --corner slow_cold

@@ -41,19 +41,36 @@ def markdown(table_md, run):
     return "\n".join(out)
 
 
+def rst(table_md, run):
+    """The same table as an reStructuredText list-table."""
+    columns = ["Row", "Limit", "Worst", "Unit", "Where", "Source", "Status"]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    out.append("   * - " + "\n     - ".join(columns))
+    for row in rows(table_md):
+        status = re.sub(r"\s+on the (schematic|extracted layout|model)", "", row["Status"])
+        cells = [row["Row"], row["Limit"], row["Worst"] or "none", row["Unit"] or " ",
+                 row["Where"] or "none", source(row["Status"]), status]
+        out.append("   * - " + "\n     - ".join(cells))
+    out.append("")
+    out.append(f"Figures from {run}.")
+    return "\n".join(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default="build/signoff/harvest/spec/table.md")
     parser.add_argument("--run", required=True, help="words that name the run, for the README")
-    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--readme", default="README.md", help="the file whose marked part is written")
     args = parser.parse_args(argv)
+    write = rst if args.readme.endswith(".rst") else markdown
+    start, end = (".. results start", ".. results end") if write is rst else (START, END)
     text = Path(args.readme).read_text()
-    if text.count(START) != 1 or text.count(END) != 1:
+    if text.count(start) != 1 or text.count(end) != 1:
         print(f"{args.readme} lacks the results markers", file=sys.stderr)
         return 1
-    head, rest = text.split(START)
-    _, tail = rest.split(END)
-    Path(args.readme).write_text(head + START + "\n" + markdown(args.table, args.run) + "\n" + END + tail)
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    Path(args.readme).write_text(head + start + "\n\n" + write(args.table, args.run) + "\n\n" + end + tail)
     return 0
 
 
