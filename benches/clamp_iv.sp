@@ -1,5 +1,6 @@
-core I-V with ILIM from the reference
+core I-V at the trimmed code, searched in the same deck
 * The blocks are placed as in the top, so the core's rail pin can be probed. RF pins at DC.
+* The code search and both sweeps run in this one deck, so they see one mismatch draw.
 vsupply supply 0 1.0
 rsupply supply vrail 1
 xcore 0 0 vrail ithr ilim good trim0 trim1 trim2 trim3 0 core
@@ -8,7 +9,7 @@ xpgood vrail ithr icmp trim0 trim1 trim2 trim3 pg good 0 pgood
 xcw_ilim ilim 0 cparasitic c=19f
 cpg pg 0 10f
 
-* trim straps, altered between the two extreme codes
+* trim straps, set by alter between sweeps
 rtrim0h trim0 vrail 1e12
 rtrim0l trim0 0 1
 rtrim1h trim1 vrail 1e12
@@ -26,34 +27,115 @@ rtrim3l trim3 0 1
 .nodeset v(xcore.xrect.xstage3.a)=0.533 v(xcore.xrect.xstage3.b)=0.8
 
 .probe i(xcore,3)
+.save v(vrail) v(pg) i(xcore:vrail) @n.xcore.xlim.xmc.nsg13_lv_nmos[ids]
 .control
-* code 0
-dc vsupply 0.8 1.4 0.005
-meas dc low_095 find i(xcore:vrail) when v(vrail)=0.95
-meas dc low_130 find i(xcore:vrail) when v(vrail)=1.3
-* code 15
-alter rtrim0h = 1
-alter rtrim0l = 1e12
-alter rtrim1h = 1
-alter rtrim1l = 1e12
-alter rtrim2h = 1
-alter rtrim2l = 1e12
-alter rtrim3h = 1
-alter rtrim3l = 1e12
-dc vsupply 0.8 1.4 0.005
-meas dc high_095 find i(xcore:vrail) when v(vrail)=0.95
-meas dc high_130 find i(xcore:vrail) when v(vrail)=1.3
+let failed = 0
 
-* worst of both codes
-let i_095_ua = 1e6 * dc1.low_095
-if dc2.high_095 > dc1.low_095
-  let i_095_ua = 1e6 * dc2.high_095
+* CODE SEARCH AT 27 C
+* PG's rising threshold grows with the code, so the code is built bit by bit as the highest
+* one that rises at or below 0.90 V, and then set against its neighbour.
+option temp=27
+let code = 0
+let rise_low = 0
+let rise_high = 10
+foreach weight 8 4 2 1
+  let trying = code + $weight
+  foreach bit 0 1 2 3
+    let bit_value = floor(trying / 2^$bit) - 2 * floor(trying / 2^($bit + 1))
+    let strap = 1 + (1e12 - 1) * (1 - bit_value)
+    alter rtrim{$bit}h = $&strap
+    let strap = 1 + (1e12 - 1) * bit_value
+    alter rtrim{$bit}l = $&strap
+  end
+  dc vsupply 0.55 1.25 0.001
+  let pg_mid = v(pg) - 0.5 * v(vrail)
+  let vrise = -1
+  meas dc vrise find v(vrail) when pg_mid=0 rise=1
+  if vrise < 0
+    let failed = 1
+  end
+  if vrise le 0.9
+    let code = trying
+    let rise_low = vrise
+  else
+    let rise_high = vrise
+  end
+  destroy all
 end
-let i_130_ua = 1e6 * dc1.low_130
-if dc2.high_130 < dc1.low_130
-  let i_130_ua = 1e6 * dc2.high_130
+
+* the neighbour not yet swept: code 0 if no code rose low enough, else the code above
+let other = code + 1
+if rise_low eq 0
+  let other = 0
 end
-echo "i_095_ua = $&i_095_ua"
-echo "i_130_ua = $&i_130_ua"
+if other le 15
+  foreach bit 0 1 2 3
+    let bit_value = floor(other / 2^$bit) - 2 * floor(other / 2^($bit + 1))
+    let strap = 1 + (1e12 - 1) * (1 - bit_value)
+    alter rtrim{$bit}h = $&strap
+    let strap = 1 + (1e12 - 1) * bit_value
+    alter rtrim{$bit}l = $&strap
+  end
+  dc vsupply 0.55 1.25 0.001
+  let pg_mid = v(pg) - 0.5 * v(vrail)
+  let vrise = -1
+  meas dc vrise find v(vrail) when pg_mid=0 rise=1
+  if vrise < 0
+    let failed = 1
+  end
+  if other eq 0
+    let rise_low = vrise
+  else
+    let rise_high = vrise
+  end
+  destroy all
+end
+if abs(rise_high - 0.9) < abs(rise_low - 0.9)
+  let code = code + 1
+end
+echo "# searched: code $&code, rises $&rise_low V and $&rise_high V about 0.90 V"
+
+* RAIL SWEEPS AT THE CHOSEN CODE
+  foreach bit 0 1 2 3
+    let bit_value = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
+    let strap = 1 + (1e12 - 1) * (1 - bit_value)
+    alter rtrim{$bit}h = $&strap
+    let strap = 1 + (1e12 - 1) * bit_value
+    alter rtrim{$bit}l = $&strap
+  end
+* Each sweep runs down from a clamped rail, so that it starts from the reference's running state.
+foreach temperature 0 70
+  option temp=$temperature
+  dc vsupply 1.4 0.8 -0.002
+  let icore = i(xcore:vrail)
+  let iclamp = @n.xcore.xlim.xmc.nsg13_lv_nmos[ids]
+  let at_095 = -1
+  let at_130 = -1
+  let knee = -1
+  meas dc at_095 find icore when v(vrail)=0.95
+  meas dc at_130 find icore when v(vrail)=1.3
+  meas dc knee find v(vrail) when iclamp=1e-6 fall=1
+  if knee < 0
+    let failed = 1
+  end
+  if at_095 < 0
+    let failed = 1
+  end
+  if at_130 < 0
+    let failed = 1
+  end
+  if failed eq 0
+    let i_095_ua = 1e6 * at_095
+    let i_130_ua = 1e6 * at_130
+    echo "# at $temperature C"
+    echo "i_095_ua = $&i_095_ua"
+    echo "i_130_ua = $&i_130_ua"
+    echo "vknee_v = $&knee"
+    echo "trim_code = $&code"
+  else
+    echo "# a measure failed, so no figure is printed at $temperature C"
+  end
+  destroy all
+end
 .endc
 .end

@@ -1,5 +1,5 @@
-limiter loop gain while clamping, Tian probe at the rail
-* vprobe breaks the rail between the core's pin (a) and the rest (b), and iprobe injects into b.
+limiter loop gain while clamping, fed through the rectifier's output resistance
+* vprobe splits the rail between the core's pin (a) and the rest (b), and iprobe injects into b.
 xcore 0 0 a ithr ilim good 0 0 0 b 0 core
 xbias b ilim ithr icmp 0 bias
 xpgood b ithr icmp 0 0 0 b pg good 0 pgood
@@ -9,58 +9,75 @@ vprobe a b dc 0 ac 0
 iprobe 0 b dc 0 ac 0
 cstore b 0 100p
 rload b 0 1meg
+.save v(b) v(feed) i(vprobe) @n.xcore.xlim.xmc.nsg13_lv_nmos[ids]
 
-* Feed. The source sets the rail through a choke, so the operating point is solved with the
-* rail held, as reliably as in clamp_iv, and its current is what the blocks sink there. Above
-* 10 Hz the choke is open and the feed is 30 kohm to AC ground, the rectifier's output
-* resistance at about -10 dBm.
-vfeed feed 0 1.2
-lfeed feed b 1meg
-rfeed b feedac 30k
-cfeed feedac 0 1
+* FEED
+* The rectifier at -10 dBm as its Thevenin equivalent at tt, as in limiter_step.sp. The clamp
+* currents of 5 uA and 50 uA are reached by lowering the source.
+vfeed feed 0 8.7
+rfeed feed b 137k
 
-* stage latches start resolved, as in clamp_iv; the symmetric point has a negative
-* incremental conductance that would enter the loop
-.nodeset v(xcore.xrect.xstage1.a)=0 v(xcore.xrect.xstage1.b)=0.42 v(xcore.xrect.v1)=0.42
-.nodeset v(xcore.xrect.xstage2.a)=0.42 v(xcore.xrect.xstage2.b)=0.84 v(xcore.xrect.v2)=0.84
-.nodeset v(xcore.xrect.xstage3.a)=0.84 v(xcore.xrect.xstage3.b)=1.26
+* stage latches start resolved, as in clamp_iv
+.nodeset v(xcore.xrect.xstage1.a)=0 v(xcore.xrect.xstage1.b)=0.4 v(xcore.xrect.v1)=0.4
+.nodeset v(xcore.xrect.xstage2.a)=0.4 v(xcore.xrect.xstage2.b)=0.8 v(xcore.xrect.v2)=0.8
+.nodeset v(xcore.xrect.xstage3.a)=0.8 v(xcore.xrect.xstage3.b)=1.2
 
+* The limiter's divider and its clamp both sit on the core's rail pin, so the loop closes
+* through the rest of the rail: the return ratio at the pin is the core's admittance over that
+* of the rest (C_store, the load and the feed resistance), read by the current injection.
 .control
-set worst = 360
+let vopen = 8.7
+let worst = 360
+let failed = 0
 foreach store 100p 10n
   alter cstore = $store
-  foreach target 50e-6 80e-6
+  foreach target 5e-6 50e-6 0
 
-    * rail where the blocks sink the target feed
-    dc vfeed 1.0 1.45 0.002
-    let sunk = -i(vfeed)
-    meas dc rail_at when sunk=$target
-    set rail_volts = "$&rail_at"
-    alter vfeed dc = $rail_volts
-    op
-    let ifeed = -i(vfeed)
-    let rail = v(b)
-    echo "# store $store feed $target: rail $&rail V, feed $&ifeed A"
-
-    * current injection, which the limiter's low output impedance suits; a voltage
-    * injection gave the same margin where it crossed 0 dB at all
-    alter vprobe ac = 0
-    alter iprobe ac = 1
-    ac dec 50 10 10g
-    let into = -i(vprobe)
-    let loop_i = into / (1 - into)
-    let gain_i = db(loop_i)
-    let phase_i = 180 / pi * cph(loop_i)
-    meas ac cross_i when gain_i=0 fall=1
-    meas ac at_i find phase_i at=cross_i
-    let margin_i = 180 + at_i
-    let previous = $worst
-    if margin_i < previous
-      set worst = "$&margin_i"
+    * source level where the clamp takes the target, or the open-circuit voltage
+    alter vfeed dc = $&vopen
+    if $target > 0
+      dc vfeed 1.0 8.7 0.01
+      let clamp = @n.xcore.xlim.xmc.nsg13_lv_nmos[ids]
+      let level = -1
+      meas dc level find v(feed) when clamp=$target rise=1
+      if level < 0
+        let failed = 1
+      end
+      alter vfeed dc = $&level
+      destroy all
     end
-    echo "# store $store feed $target: margin $&margin_i deg"
+    op
+    let clamp = @n.xcore.xlim.xmc.nsg13_lv_nmos[ids]
+    let rail = v(b)
+    echo "# store $store: clamp $&clamp A at a rail of $&rail V"
+    destroy all
+
+    alter iprobe ac = 1
+    ac dec 40 1 1g
+    let into = -i(vprobe)
+    let ratio = into / (1 - into)
+    let gain = db(ratio)
+    let phase = 180 / pi * cph(ratio)
+    let crossing = -1
+    meas ac crossing when gain=0 fall=last
+    if crossing < 0
+      let failed = 1
+    end
+    let at_crossing = 0
+    meas ac at_crossing find phase at=crossing
+    let margin = 180 + at_crossing
+    if margin < worst
+      let worst = margin
+    end
+    echo "# store $store: crossing $&crossing Hz, margin $&margin deg"
+    alter iprobe ac = 0
+    destroy all
   end
 end
-echo "pm_deg = $worst"
+if failed eq 0
+  echo "pm_deg = $&worst"
+else
+  echo "# a search or measure failed, so no figure is printed"
+end
 .endc
 .end

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Type out limiter.sch from the device lists below.
+
+usage: python3 xschem/gen_limiter.py xschem [params.json]
+"""
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gen_housekeeping import DEFAULTS as HOUSEKEEPING, RHIGH_PER_UM, Grid, Sheet, placers  # noqa: E402
+
+PORTS = ["VRAIL", "ILIM", "VSS", "VT", "EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+
+DEFAULTS = {
+    "rdiv_ohm": 26e6,    # divider total, 38 nA at 1 V
+    "vt_nom": HOUSEKEEPING["vt_nom"],
+    "step": 1.034,       # tap ratio per trim code
+    "vknee": 1.20,       # knee wanted at the code that centres PG
+    "segment_um": 60,    # rhigh segment length between bends
+    "bias_fingers": 32,  # ILIM diode fingers against one tail finger
+    "boost_fingers": 8,  # adaptive mirror gain
+    "cc_side_um": 26,
+    "pair_w": 2,
+    "pair_l": 16,
+}
+
+
+def tap_ratios(p):
+    """Tap over rail at codes 0 to 15; code 8 puts the knee at vknee with V_T at vt_nom."""
+    middle = p["vt_nom"] / p["vknee"]
+    return [middle * p["step"] ** (8 - k) for k in range(16)]
+
+
+def bends_for(ohm, segment_um):
+    return max(0, round(ohm / RHIGH_PER_UM / segment_um) - 1)
+
+
+class LimiterSheet(Sheet):
+    def write(self, path):
+        head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        pins = []
+        for i, port in enumerate(self.ports):
+            pins.append(f"C {{iopin.sym}} -400 {-200 + 20 * i} 0 0 {{name=p{i + 1} lab={port}}}")
+        note = ["T {Typed out by gen_limiter.py beside this file. Edit the script, not this sheet.}"
+                " -400 -260 0 0 0.3 0.3 {}"]
+        with open(path, "w") as f:
+            f.write("\n".join(head + note + pins + self.lines) + "\n")
+
+
+def limiter(p):
+    sh = LimiterSheet(PORTS)
+    g = Grid(sh)
+    n, pm = placers(sh, g)
+
+    g.section("BIAS AND ENABLE")
+    bias = p["bias_fingers"]
+    pm("MPB", "ILIM", "ILIM", "VRAIL", "VRAIL", bias, 4, bias,
+       f"{bias} units of 1/4, sources I_ref into the reference's sink")
+    pm("MPT", "CS", "ILIM", "VRAIL", "VRAIL", 1, 8, 1,
+       f"one unit at twice the length, I_ref/{2 * bias} keeps the pair's gm low for the 10 nF margin")
+    pm("MEB", "ILIM", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the tail off until reference good")
+    pm("MEZ", "Z", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the adaptive tail off until reference good")
+
+    g.section("INPUT PAIR")
+    w, l = p["pair_w"], p["pair_l"]
+    pm("M1", "N1", "VP", "CS", "VRAIL", 2 * w, l, 2, f"tap side, two units of {w:g}/{l:g} against M2 and M3")
+    pm("M2", "G", "VT", "CS", "VRAIL", w, l, 1,
+       "one unit, drives the clamp gate; body at the rail lifts CS and so the swing of G")
+    pm("M3", "Y", "VT", "CS", "VRAIL", w, l, 1, "one unit, replica of M2 for the adaptive tail")
+    n("MN1", "N1", "N1", "VSS", "VSS", 4, 16, 2, "load diode, two units of 2/16")
+    n("MN2", "G", "N1", "VSS", "VSS", 2, 16, 1, "one unit, sinks half of M1, so no pull-down before EN")
+    n("MN3", "Y", "N1", "VSS", "VSS", 2, 16, 1, "one unit, Y takes M3 less half of M1")
+
+    g.section("ADAPTIVE TAIL")
+    boost = p["boost_fingers"]
+    n("MN4", "Y", "Y", "VSS", "VSS", 0.5, 8, 1, "takes the excess of M3 once the rail is above the knee")
+    n("MN5", "Z", "Y", "VSS", "VSS", 0.5, 8, 1, "copies MN4, narrow because MPA multiplies its leakage")
+    pm("MPZ", "Z", "Z", "VRAIL", "VRAIL", 1, 4, 1, "one MPT unit")
+    pm("MPA", "CS", "Z", "VRAIL", "VRAIL", boost, 4, boost,
+       f"{boost} units, the tail runs away beyond about 15 mV of error")
+
+    g.section("CLAMP")
+    n("MC", "VRAIL", "G", "VSS", "VSS", 8, 4, 2,
+      "80 uA at 1.3 V with G at 0.7 V at slow_cold, 30 nA off at fast_hot, L for gate capacitance")
+    side = p["cc_side_um"]
+    sh.cap(*g.next(), "CC", "VRAIL", "G", side,
+           f"{1.5 * side * side / 1000:.2f} pF, about one and a half clamp gates, zero of the loop")
+
+    g.section("DIVIDER")
+    rtot = p["rdiv_ohm"]
+    ratios = tap_ratios(p)
+    top = rtot * (1 - ratios[0])
+    sh.res(*g.next(), "RTOP", "VRAIL", "T0", top, bends_for(top, p["segment_um"]),
+           "fills the string to the code 0 tap")
+    for k in range(15):
+        step = rtot * (ratios[k] - ratios[k + 1])
+        sh.res(*g.next(), f"RS{k + 1}", f"T{k}", f"T{k + 1}", step, bends_for(step, p["segment_um"]),
+               f"one trim step, {100 * (p['step'] - 1):.1f}% of the tap ratio")
+    bottom = rtot * ratios[15]
+    sh.res(*g.next(), "RBOT", "T15", "VSS", bottom, bends_for(bottom, p["segment_um"]),
+           "bottom of the string, sets the code 15 tap")
+
+    g.section("TRIM DECODE")
+    for bit in range(4):
+        n(f"MTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.3, 0.13, 1, "static inverter, minimum size")
+        pm(f"MTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VRAIL", "VRAIL", 0.6, 0.13, 1, "static inverter, minimum size")
+
+    g.section("TAP SELECT")
+    level_in = [f"T{k}" for k in range(16)]
+    for bit in range(4):
+        outs = []
+        for j in range(len(level_in) // 2):
+            out = "VP" if bit == 3 else f"S{bit}_{j}"
+            n(f"MX{bit}_{2 * j}", level_in[2 * j], f"TRIMB{bit}", out, "VSS", 0.5, 0.13, 1,
+              "NMOS pass, the taps sit near 0.36 V")
+            n(f"MX{bit}_{2 * j + 1}", level_in[2 * j + 1], f"TRIM{bit}", out, "VSS", 0.5, 0.13, 1,
+              "NMOS pass, the taps sit near 0.36 V")
+            outs.append(out)
+        level_in = outs
+    return sh
+
+
+def main():
+    out = sys.argv[1]
+    p = dict(DEFAULTS)
+    if len(sys.argv) > 2:
+        with open(sys.argv[2]) as f:
+            p.update(json.load(f))
+    os.makedirs(out, exist_ok=True)
+    limiter(p).write(os.path.join(out, "limiter.sch"))
+
+
+if __name__ == "__main__":
+    main()
