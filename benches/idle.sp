@@ -14,12 +14,18 @@ cpg pg 0 10f
 .nodeset v(xh.xcore.xrect.xstage2.a)=0.333 v(xh.xcore.xrect.xstage2.b)=0.667 v(xh.xcore.xrect.v2)=0.667
 .nodeset v(xh.xcore.xrect.xstage3.a)=0.667 v(xh.xcore.xrect.xstage3.b)=1.0
 
-.save i(vsupply)
+* the reference must run and GOOD be high, or the current reads low
+.save i(vsupply) v(xh.good) @n.xh.xbias.xmn1.nsg13_lv_nmos[ids]
 .tran 20n 40u
 .control
 run
 meas tran iavg avg i(vsupply) from=20u to=40u
+meas tran iref find @n.xh.xbias.xmn1.nsg13_lv_nmos[ids] at=40u
+meas tran vgood find v(xh.good) at=40u
 let irail_ua = -1e6 * iavg
+let iref_na = 1e9 * iref
 echo "irail_ua = $&irail_ua"
+echo "iref_na = $&iref_na"
+echo "good_v = $&vgood"
 .endc
 .end

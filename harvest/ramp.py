@@ -9,14 +9,14 @@ from harvest import ngspice, pg_trim, rf_steady, waveform
 
 # drain current of the beta multiplier's diode-connected NMOS
 IREF_VECTOR = "@n.xh.xbias.xmn1.nsg13_lv_nmos[ids]"
+VECTORS = ("v(vrail)", "v(pg)", IREF_VECTOR, "v(xh.ithr)", "v(xh.good)")
 TOP_V = 1.2
 FAST = {"points": [(0.0, 0.0), (10e-6, TOP_V)], "hold": 30e-6, "step": 20e-9}
 SLOW_RATE = TOP_V / 10e-3
 SLOW_HOLDS = (0.6, 0.7, 0.79)
 SLOW_HOLD_S = 0.5e-3
-# Below about 0.3 V no gate on this kit reads a level from the rail, and PG then sits at
-# about half of it between the output PMOS's leakage and the weak pull-down. PG counts as
-# asserted only above this rail.
+# Below about 0.3 V no gate on this kit reads a level from the rail, and PG and GOOD then sit
+# at about half of it between leakage currents. Either counts as asserted only above this rail.
 PG_MIN_RAIL_V = 0.3
 IREF_AFTER_S = 20e-6
 
@@ -53,23 +53,28 @@ def deck(profile, code, data="ramp.dat"):
         "* a 10 mV imbalance a stage stands in for the noise that resolves the stage latches",
         *pg_trim.latch_lines(0.03, command=".ic"),
         ".options method=gear reltol=1e-4",
-        f".save v(vrail) v(pg) {IREF_VECTOR}",
+        f".save {' '.join(VECTORS)}",
         f".tran {profile['step']:.6g} {stop:.9g} 0 {profile['step']:.6g} uic",
         ".control",
         "run",
-        f"wrdata {data} v(vrail) v(pg) {IREF_VECTOR}",
+        f"wrdata {data} {' '.join(VECTORS)}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", end
 
 
+def reads_high(signal, vrail):
+    return (signal > 0.5 * vrail) & (vrail > PG_MIN_RAIL_V)
+
+
 def measure(path, ramp_end):
-    """Rail at PG's first rise, PG's last rise after the ramp's end, and I_ref after it."""
-    time, (vrail, pg, iref) = ngspice.read_wrdata(path, 3)
+    """Rail at PG's first rise, PG's last rise after the ramp's end, I_ref after it, and V_T
+    and the rail at the first rise of reference-good."""
+    time, (vrail, pg, iref, vt, good) = ngspice.read_wrdata(path, len(VECTORS))
     if time[-1] < ramp_end + IREF_AFTER_S:
         raise waveform.MeasureError("the run ended before the reference was sampled")
-    high = (pg > 0.5 * vrail) & (vrail > PG_MIN_RAIL_V)
+    high = reads_high(pg, vrail)
     results = {"iref_na": 1e9 * abs(float(np.interp(ramp_end + IREF_AFTER_S, time, iref)))}
     if high.any():
         first = int(np.argmax(high))
@@ -78,6 +83,12 @@ def measure(path, ramp_end):
             low_indices = np.flatnonzero(~high)
             settle = time[low_indices[-1] + 1] if low_indices.size else time[0]
             results["tpg_us"] = 1e6 * max(0.0, settle - ramp_end)
+    good_high = reads_high(good, vrail)
+    if good_high.any():
+        first = int(np.argmax(good_high))
+        results["vt_at_good_v"] = float(vt[first])
+        results["vrail_at_good_v"] = float(vrail[first])
+    results["vt_end_v"] = float(vt[-1])
     return results
 
 
@@ -87,11 +98,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/ramp"))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
-    steps = [(f"search{code}", code, pg_trim.SEARCH_TEMP, True) for code in pg_trim.CODES]
     try:
-        ngspice.run(pg_trim.deck(steps), folder, "search", transient_op_ok=True)
-        thresholds = {code: pg_trim.threshold(folder / f"search{code}.dat", True) for code in pg_trim.CODES}
-        code = pg_trim.choose_code(thresholds)
+        code = pg_trim.search_code(folder)
         text, ramp_end = deck(slow_points() if args.slow else FAST, code)
         ngspice.run(text, folder, "ramp")
         results = measure(folder / "ramp.dat", ramp_end)

@@ -59,35 +59,63 @@ def test_choose_code_nearest_in_both_orders():
         pg_trim.choose_code({0: 0.9})
 
 
-def fake_sample(folder, first=0.9, last=0.9, offset=0.0, hysteresis=0.08):
+def test_choose_code_skips_codes_outside_the_sweep():
+    thresholds = {code: 0.80 + 0.031 * code for code in range(16)}
+    thresholds.update({13: None, 14: None, 15: None})
+    assert pg_trim.choose_code(thresholds) == 3
+    with pytest.raises(MeasureError):
+        pg_trim.choose_code(dict.fromkeys(range(16)))
+
+
+def test_search_threshold_outside_sweep_is_none(tmp_path):
+    write_sweep(tmp_path / "high.dat", 1.4)
+    write_sweep(tmp_path / "low.dat", 0.3)
+    write_sweep(tmp_path / "inside.dat", 0.9512)
+    assert pg_trim.search_threshold(tmp_path / "high.dat") is None
+    assert pg_trim.search_threshold(tmp_path / "low.dat") is None
+    assert pg_trim.search_threshold(tmp_path / "inside.dat") == pytest.approx(0.9512, abs=1e-3)
+    with pytest.raises(MeasureError):
+        pg_trim.search_threshold(CASES / "pg_sweep_cut.dat")
+    with pytest.raises(ngspice.SimulationError):
+        pg_trim.search_threshold(CASES / "pg_sweep_garbled.dat")
+
+
+def fake_sample(folder, drift=0.0, offset=0.0, hysteresis=0.08, untrimmed_shift=0.0):
+    """Sweeps of one sample with thresholds 0.78 V + 15 mV a code + offset."""
     steps = pg_trim.plan(70.0)
-    values = {}
+    levels = {code: 0.78 + 0.015 * code + offset for code in range(16)}
+    chosen = min(levels, key=lambda code: abs(levels[code] - pg_trim.TARGET_V))
     for label, code, temperature, rising in steps:
-        level = 0.78 + 0.015 * code + offset
-        if label == "first":
-            level = first
-        elif label == "last":
-            level = last
+        level = levels[chosen if code is pg_trim.CHOSEN else code]
+        if label == "last":
+            level += drift
+        elif label == "untrimmed":
+            level += untrimmed_shift
         elif not rising:
             level -= hysteresis
-        values[label] = level
         write_sweep(Path(folder) / f"{label}.dat", level, rising)
-    return steps
+    return steps, chosen
 
 
 def test_evaluate_picks_code_and_hysteresis(tmp_path):
-    steps = fake_sample(tmp_path, first=0.90, last=0.90, offset=0.031)
-    results = pg_trim.evaluate(tmp_path, steps)
+    steps, chosen = fake_sample(tmp_path, offset=0.031, untrimmed_shift=0.012)
+    results = pg_trim.evaluate(tmp_path, steps, chosen)
     assert results["trim_code"] == 6
     assert results["vrise_v"] == pytest.approx(0.901, abs=1.5e-3)
     assert results["hyst_mv"] == pytest.approx(80.0, abs=2.0)
-    assert results["vrise_untrimmed_v"] == pytest.approx(0.931, abs=1.5e-3)
+    assert results["vrise_untrimmed_v"] == pytest.approx(0.943, abs=1.5e-3)
 
 
 def test_evaluate_fails_when_the_draw_moved(tmp_path):
-    steps = fake_sample(tmp_path, first=0.9000, last=0.9020)
+    steps, chosen = fake_sample(tmp_path, drift=0.002)
     with pytest.raises(MeasureError):
-        pg_trim.evaluate(tmp_path, steps)
+        pg_trim.evaluate(tmp_path, steps, chosen)
+
+
+def test_evaluate_fails_when_the_deck_chose_another_code(tmp_path):
+    steps, chosen = fake_sample(tmp_path, offset=0.031)
+    with pytest.raises(MeasureError):
+        pg_trim.evaluate(tmp_path, steps, chosen + 1)
 
 
 def test_trim_deck_alters_without_reparse(monkeypatch, tmp_path):
@@ -103,21 +131,47 @@ def test_trim_deck_alters_without_reparse(monkeypatch, tmp_path):
     assert "alter rtrim3l = 1" in lines
 
 
-def write_ramp(path, pg_rise_at, end=40e-6, ramp_end=10e-6, iref=30e-9):
+def test_trim_deck_searches_once_then_sweeps_the_chosen_code(monkeypatch, tmp_path):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / key).write_text("* empty\n")
+        monkeypatch.setenv(key, str(tmp_path / key))
+    text = pg_trim.deck(pg_trim.plan(70.0))
+    assert text.count("dc vsupply 0.55 1.25 0.002") == 16 + 3
+    assert text.count("dc vsupply 1.25 0.55 -0.002") == 1
+    assert text.count("option temp=70") == 3
+    assert text.count("meas dc") == 16
+    # every measure sits under a guard, and the choice comes before the chosen code's sweeps
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().startswith("meas"):
+            assert lines[index - 1].startswith("if ")
+    assert text.index("trim_code_deck") < text.index("alter rtrim0h = $rtrim0h") < text.index("rise.dat")
+    with pytest.raises(ValueError):
+        pg_trim.deck([("rise", pg_trim.CHOSEN, 27.0, True)])
+
+
+def write_ramp(path, pg_rise_at, end=40e-6, ramp_end=10e-6, iref=30e-9, good_rise_at=None):
     time = np.linspace(0, end, 4001)
     vrail = np.clip(1.2 * time / ramp_end, 0, 1.2)
     pg = np.where(time >= pg_rise_at, vrail, 0.0)
+    vt = 0.36 * (1 - np.exp(-time / 5e-6))
+    good_rise_at = pg_rise_at if good_rise_at is None else good_rise_at
+    good = np.where(time >= good_rise_at, vrail, 0.0)
     with open(path, "w") as out:
-        for t, v, p in zip(time, vrail, pg):
-            out.write(f" {t:.6e} {v:.6e} {t:.6e} {p:.6e} {t:.6e} {iref:.6e}\n")
+        for row in zip(time, vrail, pg, vt, good):
+            out.write(" ".join(f"{time_value:.6e} {value:.6e}" for time_value, value in
+                               zip([row[0]] * 5, [row[1], row[2], iref, row[3], row[4]])) + "\n")
 
 
 def test_ramp_measures_known(tmp_path):
-    write_ramp(tmp_path / "r.dat", pg_rise_at=12e-6)
+    write_ramp(tmp_path / "r.dat", pg_rise_at=12e-6, good_rise_at=5e-6)
     results = ramp.measure(tmp_path / "r.dat", 10e-6)
     assert results["vrail_at_pg_v"] == pytest.approx(1.2, abs=0.01)
     assert results["tpg_us"] == pytest.approx(2.0, abs=0.05)
     assert results["iref_na"] == pytest.approx(30.0, rel=1e-3)
+    assert results["vrail_at_good_v"] == pytest.approx(0.6, abs=0.01)
+    assert results["vt_at_good_v"] == pytest.approx(0.36 * (1 - np.exp(-1)), abs=0.002)
+    assert results["vt_end_v"] == pytest.approx(0.36, abs=0.001)
 
 
 def test_ramp_early_pg_is_caught(tmp_path):
@@ -131,7 +185,24 @@ def test_ramp_without_pg_prints_no_timing(tmp_path):
     write_ramp(tmp_path / "r.dat", pg_rise_at=1.0, iref=0.5e-9)
     results = ramp.measure(tmp_path / "r.dat", 10e-6)
     assert "tpg_us" not in results and "vrail_at_pg_v" not in results
+    assert "vt_at_good_v" not in results and "vrail_at_good_v" not in results
     assert results["iref_na"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_ramp_good_below_the_logic_rail_is_not_a_rise(tmp_path):
+    # half the rail on GOOD while the rail is under 0.3 V is leakage, not a decision
+    write_ramp(tmp_path / "r.dat", pg_rise_at=12e-6, good_rise_at=1e-6)
+    results = ramp.measure(tmp_path / "r.dat", 10e-6)
+    assert results["vrail_at_good_v"] == pytest.approx(ramp.PG_MIN_RAIL_V, abs=0.01)
+
+
+def test_ramp_file_without_good_fails(tmp_path):
+    time = np.linspace(0, 40e-6, 101)
+    with open(tmp_path / "r.dat", "w") as out:
+        for t in time:
+            out.write(f" {t:.6e} 1.2 {t:.6e} 1.2 {t:.6e} 3e-8\n")
+    with pytest.raises(ngspice.SimulationError):
+        ramp.measure(tmp_path / "r.dat", 10e-6)
 
 
 def test_ramp_too_short_fails(tmp_path):

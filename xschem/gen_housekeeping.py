@@ -15,20 +15,25 @@ RHIGH_BEND_UM = 0.677
 DEFAULTS = {
     "rb_ohm": 1.988e6,   # beta-multiplier resistor
     "rb_bends": 9,
-    "rt_ohm": 7.55e6,    # threshold resistor, split in two halves
+    "rt_ohm": 7.55e6,    # threshold resistor
     "rt_bends": 39,
-    "rdiv_ohm": 25e6,    # divider total, rising state
-    "vt_nom": 0.3576,    # V_T at tt and 27 C, places the taps
+    "rdiv_ohm": 30e6,    # divider total, rising state
+    "vt_nom": 0.3581,    # V_T at tt and 27 C, places the taps
     "hyst": 0.0889,      # R_H over the divider total
-    "step": 1.0145,      # tap ratio per trim code
+    "step": 1.034,       # tap ratio per trim code
     "vmid": 0.90,        # rising threshold wanted at code 8
-    "mg_units": 2,       # devices in the reference-good stack
+    "good_w": 2.5,       # MG width, against 4 um of MT
 }
 
 
 def rhigh_length(ohm, bends):
     """Segment length in um that gives ohm with the given number of bends."""
     return (((ohm - RHIGH_HEAD) / RHIGH_PER_UM) - RHIGH_BEND_UM * bends) / (bends + 1)
+
+
+def tap_ratios(p):
+    """Tap over rail in the rising state at codes 0 to 15; code 8 trips at vmid with V_T at vt_nom."""
+    return [p["vt_nom"] / p["vmid"] * p["step"] ** (8 - k) for k in range(16)]
 
 
 class Sheet:
@@ -155,21 +160,19 @@ def pgood(p):
     n, pm = placers(sh, g)
 
     g.section("THRESHOLD")
-    sh.res(*g.next(), "RT1", "ITHR", "VTAP", p["rt_ohm"] / 2, p["rt_bends"] // 2,
-           "upper half of R_T, R_T/R_B sets the PTAT part against the V_GS drift of MT")
-    sh.res(*g.next(), "RT2", "VTAP", "VD", p["rt_ohm"] / 2, p["rt_bends"] // 2,
-           "lower half of R_T, its top drives the reference-good stack")
+    sh.res(*g.next(), "RT", "ITHR", "VD", p["rt_ohm"], p["rt_bends"],
+           "R_T/R_B sets the PTAT part against the V_GS drift of MT")
     n("MT", "VD", "VD", "VSS", "VSS", 4, 4, 2, "2 units of 2/4, wide units for a smaller process spread")
 
     g.section("DIVIDER")
     rtot = p["rdiv_ohm"]
-    b8 = rtot * p["vt_nom"] / p["vmid"]
-    taps = [b8 * p["step"] ** (8 - k) for k in range(16)]
+    taps = [rtot * ratio for ratio in tap_ratios(p)]
     rh = p["hyst"] * rtot
     rtop = rtot - rh - taps[0]
-    sh.res(*g.next(), "RH", "VRAIL", "DH", rh, 11, "8.9% of the string, shorted while PG is high")
+    sh.res(*g.next(), "RH", "VRAIL", "DH", rh, 11,
+           f"{100 * p['hyst']:.1f}% of the string, shorted while PG is high")
     pm("MH", "DH", "PGB", "VRAIL", "VRAIL", 1, 0.13, 1, "a few kohm on, small against R_H")
-    sh.res(*g.next(), "RTOP", "DH", "T0", rtop, 59, "fills the string to 25 Mohm, 40 nA at 1 V")
+    sh.res(*g.next(), "RTOP", "DH", "T0", rtop, 59, f"fills the string to {rtot / 1e6:.0f} Mohm")
     for k in range(15):
         sh.res(*g.next(), f"RS{k + 1}", f"T{k}", f"T{k + 1}", taps[k] - taps[k + 1], 0,
                f"one trim step, {100 * (p['step'] - 1):.2f}% of the tap ratio")
@@ -203,12 +206,13 @@ def pgood(p):
     n("MNS", "O2", "VD", "VSS", "VSS", 1, 4, 1, "half the tail, so the second stage adds no offset")
 
     g.section("REFERENCE GOOD")
-    stack = ["ICMP"] + [f"G{k}" for k in range(1, p["mg_units"])] + ["VSS"]
-    for k in range(p["mg_units"]):
-        n(f"MG{k + 1}", stack[k], "VTAP", stack[k + 1], "VSS", 0.5, 4, 1,
-          f"{p['mg_units']} in series sink ICMP once I_ref is above about 0.6 of nominal")
+    ratio = p["good_w"] / 4
+    n("MG", "ICMP", "VD", "VSS", "VSS", p["good_w"], 4, 1,
+      f"{ratio:.3g} of the MT current against I_ref/2 on ICMP, so GOOD rises once MT carries "
+      f"{0.5 / ratio:.2g} of I_ref. V_T is then within about 10% of its final value, because it "
+      "lags I_ref while the V_T load charges from I_ref alone")
     pm("MHL", "ICMP", "VRAIL", "VRAIL", "VRAIL", 10, 0.5, 1,
-       "off device, its leakage beats the MG stack leakage while the bias is off")
+       "off device, its leakage beats the MG leakage while the bias is off")
     sh.cap(*g.next(), "CH", "VRAIL", "ICMP", 4, "24 fF, keeps ICMP with the rail on a fast ramp")
     n("MRN", "GOOD", "ICMP", "VSS", "VSS", 1, 0.13, 1, "strong side, GOOD falls once ICMP passes about 0.15 V")
     pm("MRP", "GOOD", "ICMP", "VRAIL", "VRAIL", 0.15, 10, 1, "weak side, limits the current while ICMP is high")
@@ -225,6 +229,9 @@ def pgood(p):
     pm("MQP2", "PGB", "GOOD", "VRAIL", "VRAIL", 0.6, 0.13, 1, "NAND of ABOVE and GOOD, minimum size")
     n("MON", "PG", "PGB", "VSS", "VSS", 0.5, 0.13, 1, "output driver, wider than the logic for the PG load")
     pm("MOP", "PG", "PGB", "VRAIL", "VRAIL", 1, 0.13, 1, "output driver, wider than the logic for the PG load")
+    n("MPD", "PG", "ICMP", "VSS", "VSS", 0.3, 0.13, 1,
+      "weak pull-down while ICMP follows the rail, before any gate can drive PG. Minimum L, because "
+      "the kit's longer and narrower devices leak more with ICMP resting near 45 mV at fast_hot")
     return sh
 
 
