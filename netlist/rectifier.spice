@@ -14,12 +14,4 @@ xstage3 RFP RFN v2 VRAIL VSS rect_stage    $ its n-well is the rail
 xhold1 v1 VSS cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, same cell as the coupling caps
 xhold2 v2 VSS cap_cmim w=25.82e-6 l=25.82e-6 $ 1 pF, same cell as the coupling caps
 
-* WIRE LOADS
-* Estimates until the core is extracted. The RF pins also carry three MIM bottom plates each,
-* and the inner nodes an n-well, neither of which the kit models.
-xcw_rfp RFP VSS cparasitic c=15f    $ feed and bottom plates
-xcw_rfn RFN VSS cparasitic c=15f    $ feed and bottom plates
-xcw_v1 v1 VSS cparasitic c=10f      $ strap and stage 1 n-well
-xcw_v2 v2 VSS cparasitic c=10f      $ strap and stage 2 n-well
-
 .ends rectifier
