@@ -4,7 +4,7 @@ LEAVES := rect_stage limiter bias pgood
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test pytest signoff results cpu clean
+.PHONY: all netlists test pytest signoff results cpu clean layout layout-png rules
 .SECONDARY:
 
 all: netlists
@@ -34,8 +34,26 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# LAYOUT
+# Magic leaves the rhigh implants out of its GDS, so rhigh_layers.py adds them after it.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	@mkdir -p build
+	rm -f build/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/magic.log 2>&1 < /dev/null
+	@test -s build/core.gds || { tail -20 build/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/rhigh_layers.py build/core.gds
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/picture.py build/core.gds doc/core_layout.png
+
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py build/core.gds
 
 # after a whole run: the README's results and the CPU table of doc/cpu.rst
 results:
