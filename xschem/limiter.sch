@@ -113,71 +113,71 @@ C {lab_pin.sym} 1000 1830 0 0 {name=l61 lab=VRAIL}
 C {lab_pin.sym} 1000 1890 0 0 {name=l62 lab=G}
 T {1.01 pF, about one and a half clamp gates, zero of the loop} 1040 1840 0 0 0.25 0.25 {}
 T {DIVIDER} -100 2110 0 0 0.5 0.5 {}
-C {sg13g2_pr/rhigh.sym} 0 2260 0 0 {name=RTOP w=0.5e-6 l=59.116e-6 model=rhigh body=VSS spiceprefix=X b=81 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2260 0 0 {name=RTOP w=0.5e-6 l=59.062e-6 model=rhigh body=VSS spiceprefix=X b=81 m=1}
 C {lab_pin.sym} 0 2230 0 0 {name=l63 lab=VRAIL}
 C {lab_pin.sym} 0 2290 0 0 {name=l64 lab=T0}
 T {fills the string to the code 0 tap} 40 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2260 0 0 {name=RS1 w=0.5e-6 l=51.014e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2260 0 0 {name=RS1 w=0.5e-6 l=51.086e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 2230 0 0 {name=l65 lab=T0}
 C {lab_pin.sym} 1000 2290 0 0 {name=l66 lab=T1}
 T {one trim step, 3.4% of the tap ratio} 1040 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2260 0 0 {name=RS2 w=0.5e-6 l=49.324e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2260 0 0 {name=RS2 w=0.5e-6 l=49.393e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 2000 2230 0 0 {name=l67 lab=T1}
 C {lab_pin.sym} 2000 2290 0 0 {name=l68 lab=T2}
 T {one trim step, 3.4% of the tap ratio} 2040 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2260 0 0 {name=RS3 w=0.5e-6 l=47.689e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2260 0 0 {name=RS3 w=0.5e-6 l=47.756e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 3000 2230 0 0 {name=l69 lab=T2}
 C {lab_pin.sym} 3000 2290 0 0 {name=l70 lab=T3}
 T {one trim step, 3.4% of the tap ratio} 3040 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 2480 0 0 {name=RS4 w=0.5e-6 l=46.108e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2480 0 0 {name=RS4 w=0.5e-6 l=46.173e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 0 2450 0 0 {name=l71 lab=T3}
 C {lab_pin.sym} 0 2510 0 0 {name=l72 lab=T4}
 T {one trim step, 3.4% of the tap ratio} 40 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2480 0 0 {name=RS5 w=0.5e-6 l=89.836e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2480 0 0 {name=RS5 w=0.5e-6 l=44.643e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 2450 0 0 {name=l73 lab=T4}
 C {lab_pin.sym} 1000 2510 0 0 {name=l74 lab=T5}
 T {one trim step, 3.4% of the tap ratio} 1040 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2480 0 0 {name=RS6 w=0.5e-6 l=86.879e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2480 0 0 {name=RS6 w=0.5e-6 l=87.001e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2450 0 0 {name=l75 lab=T5}
 C {lab_pin.sym} 2000 2510 0 0 {name=l76 lab=T6}
 T {one trim step, 3.4% of the tap ratio} 2040 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2480 0 0 {name=RS7 w=0.5e-6 l=84.019e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2480 0 0 {name=RS7 w=0.5e-6 l=84.137e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 2450 0 0 {name=l77 lab=T6}
 C {lab_pin.sym} 3000 2510 0 0 {name=l78 lab=T7}
 T {one trim step, 3.4% of the tap ratio} 3040 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 2700 0 0 {name=RS8 w=0.5e-6 l=81.254e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2700 0 0 {name=RS8 w=0.5e-6 l=81.367e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2670 0 0 {name=l79 lab=T7}
 C {lab_pin.sym} 0 2730 0 0 {name=l80 lab=T8}
 T {one trim step, 3.4% of the tap ratio} 40 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2700 0 0 {name=RS9 w=0.5e-6 l=78.579e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2700 0 0 {name=RS9 w=0.5e-6 l=78.689e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2670 0 0 {name=l81 lab=T8}
 C {lab_pin.sym} 1000 2730 0 0 {name=l82 lab=T9}
 T {one trim step, 3.4% of the tap ratio} 1040 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2700 0 0 {name=RS10 w=0.5e-6 l=75.992e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2700 0 0 {name=RS10 w=0.5e-6 l=76.098e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2670 0 0 {name=l83 lab=T9}
 C {lab_pin.sym} 2000 2730 0 0 {name=l84 lab=T10}
 T {one trim step, 3.4% of the tap ratio} 2040 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2700 0 0 {name=RS11 w=0.5e-6 l=73.490e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2700 0 0 {name=RS11 w=0.5e-6 l=73.593e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 2670 0 0 {name=l85 lab=T10}
 C {lab_pin.sym} 3000 2730 0 0 {name=l86 lab=T11}
 T {one trim step, 3.4% of the tap ratio} 3040 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 2920 0 0 {name=RS12 w=0.5e-6 l=71.071e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2920 0 0 {name=RS12 w=0.5e-6 l=71.170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2890 0 0 {name=l87 lab=T11}
 C {lab_pin.sym} 0 2950 0 0 {name=l88 lab=T12}
 T {one trim step, 3.4% of the tap ratio} 40 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2920 0 0 {name=RS13 w=0.5e-6 l=68.731e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2920 0 0 {name=RS13 w=0.5e-6 l=68.827e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2890 0 0 {name=l89 lab=T12}
 C {lab_pin.sym} 1000 2950 0 0 {name=l90 lab=T13}
 T {one trim step, 3.4% of the tap ratio} 1040 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2920 0 0 {name=RS14 w=0.5e-6 l=66.468e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2920 0 0 {name=RS14 w=0.5e-6 l=66.561e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2890 0 0 {name=l91 lab=T13}
 C {lab_pin.sym} 2000 2950 0 0 {name=l92 lab=T14}
 T {one trim step, 3.4% of the tap ratio} 2040 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2920 0 0 {name=RS15 w=0.5e-6 l=64.279e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2920 0 0 {name=RS15 w=0.5e-6 l=64.369e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 2890 0 0 {name=l93 lab=T14}
 C {lab_pin.sym} 3000 2950 0 0 {name=l94 lab=T15}
 T {one trim step, 3.4% of the tap ratio} 3040 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 3140 0 0 {name=RBOT w=0.5e-6 l=58.506e-6 model=rhigh body=VSS spiceprefix=X b=31 m=1}
+C {sg13g2_pr/rhigh.sym} 0 3140 0 0 {name=RBOT w=0.5e-6 l=58.589e-6 model=rhigh body=VSS spiceprefix=X b=31 m=1}
 C {lab_pin.sym} 0 3110 0 0 {name=l95 lab=T15}
 C {lab_pin.sym} 0 3170 0 0 {name=l96 lab=VSS}
 T {bottom of the string, sets the code 15 tap} 40 3120 0 0 0.25 0.25 {}
