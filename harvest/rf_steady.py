@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from harvest import ngspice, steady, waveform
+from harvest import coded, ngspice, steady, waveform
 
 FREQUENCY = 953e6
 PERIOD = 1.0 / FREQUENCY
@@ -107,22 +107,34 @@ def main(argv=None):
     parser.add_argument("--precharge", type=float, default=None)
     parser.add_argument("--precharge-pair", type=float, nargs=2, default=None,
                         help="run the search from both pre-charges and print their spread")
+    parser.add_argument("--code", type=int, choices=range(16), default=None,
+                        help="trim code; by default the code that power-good's search picks at this corner")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/rf_steady"))
     args = parser.parse_args(argv)
     if args.prf_dbm is None or args.rload is None:
         parser.error("prf_dbm and rload are needed (SIGNOFF_PRF_DBM, SIGNOFF_RLOAD)")
     folder = Path(args.folder)
+
+    # the limiter's knee follows the trim code, so run at the code this corner is trimmed to
+    code = args.code
+    if code is None:
+        try:
+            code = coded.search_code(folder / "trim")
+        except (ngspice.SimulationError, waveform.MeasureError, OSError) as exc:
+            print(f"# rf_steady failed in the trim search: {exc}", file=sys.stderr)
+            return 1
+    print(f"trim_code = {code}")
     if args.precharge_pair:
         rails = []
         for index, precharge in enumerate(args.precharge_pair):
-            point, count = settle(folder / f"from{index}", args.prf_dbm, args.rload, precharge)
+            point, count = settle(folder / f"from{index}", args.prf_dbm, args.rload, precharge, code)
             if point is None:
                 return 1
             rails.append(point.rail_v)
             print(f"vrail_from{index}_v = {point.rail_v:.5f}")
         print(f"precharge_spread_mv = {1e3 * abs(rails[0] - rails[1]):.3f}")
         return 0
-    point, count = settle(folder, args.prf_dbm, args.rload, args.precharge)
+    point, count = settle(folder, args.prf_dbm, args.rload, args.precharge, code)
     if point is None:
         return 1
     target = dbm_to_w(args.prf_dbm)
@@ -141,7 +153,7 @@ def main(argv=None):
     return 0
 
 
-def settle(folder, prf_dbm, rload, precharge=None):
+def settle(folder, prf_dbm, rload, precharge=None, code=MID_CODE):
     """Run the search; the converged point and the run count, or None on failure."""
     target = dbm_to_w(prf_dbm)
     amplitude, rail = starting_point(prf_dbm, rload)
@@ -151,7 +163,7 @@ def settle(folder, prf_dbm, rload, precharge=None):
 
     def simulate(amplitude, precharge):
         name = f"run{len(runs) + 1}"
-        ngspice.run(deck(amplitude, precharge, rload, data=f"{name}.dat"), folder, name)
+        ngspice.run(deck(amplitude, precharge, rload, code, data=f"{name}.dat"), folder, name)
         values = measure(Path(folder) / f"{name}.dat", rload)
         point = steady.Point(amplitude, precharge, *values)
         point.data = f"{name}.dat"
