@@ -12,15 +12,16 @@ rport_p port_src_p port_p 25
 rport_n port_src_n port_n 25
 
 * L-MATCH
-* Designed at tt for -16 dBm delivered into 100 kohm with the rail settled. The fundamental
-* input impedance at the pins was 8.30 kohm in parallel with 0.132 pF (differential), and the
-* series coils and shunt capacitor were solved for a conjugate match to 50 ohm plus both coil
-* resistances.
-lmatch_p port_p coil_p 66.2n
-rcoil_p coil_p match_p 13.2        $ omega L / 30
-lmatch_n port_n coil_n 66.2n
-rcoil_n coil_n match_n 13.2        $ omega L / 30
-cmatch match_p match_n 77.2f
+* Solved at tt for -16 dBm delivered into 100 kohm with the rail settled (harvest/match.py on
+* the converged run of rf_steady, commit dcd04dc). The fundamental input impedance at the pins
+* was 7.68 kohm in parallel with 0.123 pF (differential). Coil loss is omega L / 30.
+vfeed_p port_p feed_p 0
+lmatch_p feed_p coil_p 42.08n
+rcoil_p coil_p match_p 8.40
+vfeed_n port_n feed_n 0
+lmatch_n feed_n coil_n 42.08n
+rcoil_n coil_n match_n 8.40
+cmatch match_p match_n 206.8f
 
 * PIN SENSE
 * Delivered power is v(rfp)*i(vsense_p) + v(rfn)*i(vsense_n), averaged over whole cycles.

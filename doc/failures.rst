@@ -21,7 +21,12 @@ With no RF each rectifier stage is a cross-coupled latch. A DC solution, or a tr
 zero, sits on its symmetric point, where the rectifier draws about 0.5 uA at fast_hot instead of
 the 15 to 30 nA of the resolved state, and where its incremental conductance is negative. This
 made idle overstate the rail current and stalled the operating points of the loop and trim
-benches. In silicon any imbalance resolves the latch within about 0.1 us. Benches with no RF now
+benches. An earlier version of this note said that any imbalance resolves the latch within about 0.1 us,
+which no run had shown. latch_resolve now measures it on the core with RF at ground and the
+rail held at 1.0 V, from a 1 fC kick to stage 1: 0.20 us from 10 mV to 100 mV of imbalance at
+fast_hot (``signoff sim signoff/harvest.toml latch_resolve --corner fast_hot``, commit dcd04dc),
+and 2.2 us to settle. At tt the same step took 5.1 us (commit d53d3e3), and at slow_cold, where the symmetric
+point draws about 2 nA, the kick does not reach 10 mV within 20 us. Benches with no RF now
 start the stages on their resolved side (``.nodeset`` for DC, a 10 mV ``.ic`` step a stage for
 transients from zero).
 

@@ -25,7 +25,7 @@ def trim_nets(code):
     return ["vrail" if (code >> bit) & 1 else "0" for bit in range(4)]
 
 
-def deck(amplitude, precharge, rload, code=MID_CODE, data="steady.dat"):
+def deck(amplitude, precharge, rload, code=MID_CODE, data="steady.dat", port="benches/rf_port.spice"):
     root = ngspice.project_root()
     stop = CYCLES * PERIOD
     start = (CYCLES - MEASURED) * PERIOD
@@ -35,7 +35,7 @@ def deck(amplitude, precharge, rload, code=MID_CODE, data="steady.dat"):
     lines += [
         f".include {root}/netlist/harvester.spice",
         f".param asrc={amplitude:.9g}",
-        f".include {root}/benches/rf_port.spice",
+        f".include {root}/{port}",
         "",
         f"xh rfp rfn vrail pg {' '.join(trim_nets(code))} 0 harvester",
         "cpg pg 0 10f",
@@ -48,12 +48,12 @@ def deck(amplitude, precharge, rload, code=MID_CODE, data="steady.dat"):
         f" v(xh.xcore.xrect.v1)={precharge / 3:.6g} v(xh.xcore.xrect.v2)={2 * precharge / 3:.6g}",
         ".options method=gear reltol=1e-4",
         ".save v(rfp) v(rfn) i(vsense_p) i(vsense_n) v(vrail) i(vstore)"
-        " v(port_p) v(port_n) i(lmatch_p) i(lmatch_n)",
+        " v(port_p) v(port_n) i(vfeed_p) i(vfeed_n)",
         f".tran {step:.9g} {stop:.12g} {start:.12g} {step:.9g}",
         ".control",
         "run",
         f"wrdata {data} v(rfp) i(vsense_p) v(rfn) i(vsense_n) v(vrail) i(vstore)"
-        " v(port_p) i(lmatch_p) v(port_n) i(lmatch_n)",
+        " v(port_p) i(vfeed_p) v(port_n) i(vfeed_n)",
         ".endc",
         ".end",
     ]
@@ -109,6 +109,8 @@ def main(argv=None):
                         help="run the search from both pre-charges and print their spread")
     parser.add_argument("--code", type=int, choices=range(16), default=None,
                         help="trim code; by default the code that power-good's search picks at this corner")
+    parser.add_argument("--port", default="benches/rf_port.spice",
+                        help="port and match file, relative to the project's root")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/rf_steady"))
     args = parser.parse_args(argv)
     if args.prf_dbm is None or args.rload is None:
@@ -127,14 +129,14 @@ def main(argv=None):
     if args.precharge_pair:
         rails = []
         for index, precharge in enumerate(args.precharge_pair):
-            point, count = settle(folder / f"from{index}", args.prf_dbm, args.rload, precharge, code)
+            point, count = settle(folder / f"from{index}", args.prf_dbm, args.rload, precharge, code, args.port)
             if point is None:
                 return 1
             rails.append(point.rail_v)
             print(f"vrail_from{index}_v = {point.rail_v:.5f}")
         print(f"precharge_spread_mv = {1e3 * abs(rails[0] - rails[1]):.3f}")
         return 0
-    point, count = settle(folder, args.prf_dbm, args.rload, args.precharge, code)
+    point, count = settle(folder, args.prf_dbm, args.rload, args.precharge, code, args.port)
     if point is None:
         return 1
     target = dbm_to_w(args.prf_dbm)
@@ -153,7 +155,7 @@ def main(argv=None):
     return 0
 
 
-def settle(folder, prf_dbm, rload, precharge=None, code=MID_CODE):
+def settle(folder, prf_dbm, rload, precharge=None, code=MID_CODE, port="benches/rf_port.spice"):
     """Run the search; the converged point and the run count, or None on failure."""
     target = dbm_to_w(prf_dbm)
     amplitude, rail = starting_point(prf_dbm, rload)
@@ -163,7 +165,7 @@ def settle(folder, prf_dbm, rload, precharge=None, code=MID_CODE):
 
     def simulate(amplitude, precharge):
         name = f"run{len(runs) + 1}"
-        ngspice.run(deck(amplitude, precharge, rload, code, data=f"{name}.dat"), folder, name)
+        ngspice.run(deck(amplitude, precharge, rload, code, data=f"{name}.dat", port=port), folder, name)
         values = measure(Path(folder) / f"{name}.dat", rload)
         point = steady.Point(amplitude, precharge, *values)
         point.data = f"{name}.dat"
