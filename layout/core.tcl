@@ -3,6 +3,31 @@ snap internal
 units microns
 load core -silent
 
+# LIMITER SIZES
+# Finger width, length and fingers, um, as in xschem/limiter.sch. M1 and MN1 are drawn as two
+# single-finger units on either side of M2 and M3.
+set lim(MPB) {1 4 32}
+set lim(MPT) {1 8 1}
+set lim(MEN) {0.5 0.5 1}        ;# MEB and MEZ
+set lim(PAIR) {2 16 1}          ;# one unit of M1, M2, M3, MN1, MN2, MN3
+set lim(MN4) {0.5 8 1}          ;# MN4 and MN5
+set lim(MPZ) {1 4 1}
+set lim(MPA) {1 4 8}
+set lim(MC) {4 4 2}
+set lim(CC) 26
+set lim(MTN) {0.3 0.13 1}
+set lim(MTP) {0.6 0.13 1}
+set lim(MX) {0.5 0.13 1}
+
+# rhigh segment length (um) and bends, RS1 to RS15 in order
+set lim(RTOP) {59.062 81}
+set lim(RS) {
+    {51.086 1} {49.393 1} {47.756 1} {46.173 1} {44.643 1}
+    {87.001 0} {84.137 0} {81.367 0} {78.689 0} {76.098 0}
+    {73.593 0} {71.170 0} {68.827 0} {66.561 0} {64.369 0}
+}
+set lim(RBOT) {58.589 31}
+
 # PRIMITIVES
 
 # Every x is taken from the origin ox, which the limiter moves.
@@ -57,15 +82,19 @@ proc cell_width {kind nf {l 0.13}} {
     return [expr {$nf * [pitch $l] + ($kind eq "n" ? 0.3 : 0.92)}]
 }
 
-proc mos {kind name nf w l cx cy} {
+proc mos {kind name nf w l cx cy {side ""}} {
+    if {$side eq ""} { set side [expr {$kind eq "n" ? 1 : -1}] }
     set x [expr {$cx - [cell_width $kind $nf $l] / 2.0}]
-    place $x [expr {$cy - ($w + 0.55) / 2.0}]
+    # a PMOS turned gate row up has its well 0.13 um deeper below the diffusion
+    set drop [expr {$kind eq "p" && $side > 0 ? 0.13 : 0.0}]
+    place $x [expr {$cy - ($w + 0.55) / 2.0 - $drop}]
     set common [list w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 doports 0 diffcov 80]
     if {$l > 2} { lappend common polycov 30 full_metal 0 } else { lappend common conn_gates 1 }
     if {$kind eq "n"} {
         magic::gencell sg13g2::sg13_lv_nmos $name {*}$common botc 0
     } else {
-        magic::gencell sg13g2::sg13_lv_pmos $name {*}$common topc 0 botc 1
+        set up [expr {$side > 0}]
+        magic::gencell sg13g2::sg13_lv_pmos $name {*}$common topc $up botc [expr {1 - $up}]
     }
 }
 
@@ -77,6 +106,10 @@ proc gate_y {kind w cy} {
     set s [expr {$kind eq "n" ? 1 : -1}]
     return [expr {[diff_y $kind $cy] + $s * ($w / 2.0 + 0.22)}]
 }
+
+# the same for a device with its gate row on side 1 (up) or -1 (down)
+proc diff_at {side cy} { return [expr {$cy - 0.095 * $side}] }
+proc gate_at {side w cy} { return [expr {[diff_at $side $cy] + $side * ($w / 2.0 + 0.22)}] }
 
 # Finger of a 2 um wide, 0.13 um device with its source, drain and gate strapped on Metal2.
 # The NMOS gate row is up (side 1), the PMOS one down (side -1).
@@ -277,189 +310,403 @@ for {set x [expr {$left + 0.5}]} {$x < $right} {set x [expr {$x + 5.0}]} {
 }
 
 # LIMITER
-# Local x from the limiter's left edge. Tracks on Metal4 run between the NMOS row and the
-# PMOS row, whose well is the rail. The divider stripes stand to the right: RZ, RS1, then RS2
-# upside down so that both its ends are at the top beside RS1's far end.
+# Local x from the limiter's left edge. Columns from the left: the amplifier and bias block
+# with RBOT above it, the clamp and adaptive-tail NMOS under CC, then the trim inverters and
+# the pass tree under RS15 to RS1, and RTOP at full height. Tracks on Metal4 run right from
+# the amplifier along the bottom; at() passes places between the parts.
 
-set y_track(Z) 7.3
-set y_track(D) 8.3
-set y_track(ILIM) 9.3
-set y_track(N1) 10.3
-set y_track(T) 11.3
-set y_track(E) 13.3
-set y_track(VRAIL) $y_vout
-set rail_from [lindex $spans 2 1]
-set y_top(T) 54.3
-set y_top(ILIM) 55.3
-set y_top(VSS) 56.3
+set rpitch 0.7          ;# rhigh stripe pitch
+set rgap 1.3            ;# poly gap between resistors, wide enough for their own implant blocks
 
-proc track {net x1 x2} {
-    set y $::y_track($net)
-    rect m4 [expr {$x1 - 0.3}] [expr {$y - 0.25}] [expr {$x2 + 0.3}] [expr {$y + 0.25}]
+# Stripe lengths match the schematic's resistance, not its length: each bend in the model
+# adds 0.677 um (2 w_eff / kappa + ps), and each extra stripe adds two 160 ohm heads, which
+# rhigh's 2957 ohm/um puts at 0.108 um.
+proc stripe_plan {segment bends longest} {
+    set total [expr {($bends + 1) * $segment + 0.677 * $bends}]
+    set n [expr {2 * int(ceil($total / (2.0 * $longest)))}]
+    set total [expr {$total - 0.108 * ($n - 1)}]
+    return [list $n [snap5 [expr {$total / $n}]]]
 }
 
-# Rise from a device terminal (metal 1 or 2) to a track.
-proc to_track {x y metal net {first 0.4}} {
-    stack $x $y $metal 3 $first
-    riser $x $y 3 $::y_track($net) 4
-}
-
-# Divider of n straight 50 um stripes, joined on Metal2 at alternate ends. The stripes of one
-# resistor share their implant and salicide block, which rhigh_layers.py adds to the GDS.
-# Flipped, both ends of an even count come out at the top. Returns the box in local x.
-proc divider {name n x {flip 0}} {
-    set y1 2.0
-    set y2 52.86
+# n stripes from the poly corner (x, y), joined on Metal2 at alternate ends so that both ends
+# of the resistor are at the bottom. Returns the x of the first and last stripe centres.
+proc stripes {name n length x y} {
+    set top [expr {$y + $length + 0.86 - 0.19}]
     for {set k 0} {$k < $n} {incr k} {
-        set xk [expr {$x + $k * 0.98}]
-        place $xk $y1
-        magic::gencell sg13g2::rhigh ${name}_$k w 0.5 l 50 nx 1 snake 0 bar 0 guard 0
+        set xk [expr {$x + $k * $::rpitch}]
+        place $xk $y
+        magic::gencell sg13g2::rhigh ${name}_$k w 0.5 l $length nx 1 snake 0 bar 0 guard 0
         if {$k == $n - 1} { break }
-        set y [expr {($k % 2 == $flip) ? $y2 - 0.19 : $y1 + 0.19}]
-        rect m2 [expr {$xk + 0.07}] [expr {$y - 0.185}] [expr {$xk + 1.41}] [expr {$y + 0.185}]
+        set yj [expr {$k % 2 ? $y + 0.19 : $top}]
+        rect m2 [expr {$xk + 0.07}] [expr {$yj - 0.185}] [expr {$xk + $::rpitch + 0.43}] [expr {$yj + 0.185}]
     }
-    return [list $x $y1 [expr {$x + ($n - 1) * 0.98 + 0.5}] $y2]
+    return [list [expr {$x + 0.25}] [expr {$x + ($n - 1) * $::rpitch + 0.25}]]
+}
+
+proc well_tie {x1 x2 y} {
+    rect nsd $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    rect nsc [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
+    rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+
+proc hline {layer x1 x2 y {half 0.15}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vline {layer x y1 y2 {half 0.13}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc track {x1 x2 y} { hline m4 [expr {min($x1, $x2) - 0.3}] [expr {max($x1, $x2) + 0.3}] $y 0.25 }
+
+# Metal1 from a single-finger device's left (dir -1) or right (dir 1) S/D out to cx + 0.9 dir.
+proc jog {cx y dir} {
+    set yd [diff_at 1 $y]
+    hline m1 [expr {$cx + $dir * 0.125}] [expr {$cx + $dir * 1.03}] $yd 0.08
+}
+
+# AMPLIFIER
+# Units M1 M2 M3 M1 over MN1 MN2 MN3 MN1. Each drain rises on Metal3 to the PMOS drain above
+# it; the NMOS gates share N1 on Metal2, the PMOS gates VP and VT.
+
+proc amplifier {} {
+    global lim y_tie at
+    lassign $lim(PAIR) w l
+    set unit [cell_width p 1 $l]
+    set half [expr {[pitch $l] / 2.0}]
+    set y_n [expr {1.495 + $w / 2.0}]
+    set y_gn [gate_at 1 $w $y_n]
+    set y_gp [expr {$y_gn + 1.4}]
+    set y_p [expr {$y_gp + $w / 2.0 + 0.125}]
+    set dn [diff_at 1 $y_n]
+    set dp [diff_at -1 $y_p]
+    set y_cs [expr {$dp + $w / 2.0 + 0.6}]
+    set y_vp [expr {$y_gp - 0.7}]
+    foreach net {G Y VP Z} k {0 1 2 3} { set at(track_$net) [expr {$y_gn + 0.75 * $k}] }
+
+    set cx {}
+    foreach role {m1 m2 m3 m1} i {0 1 2 3} {
+        set x [expr {0.5 + $unit / 2.0 + $i * ($unit + 1.0)}]
+        lappend cx $x
+        mos n xlim_n$i 1 $w $l $x $y_n
+        mos p xlim_p$i 1 $w $l $x $y_p
+        set xs [expr {$x - $half}]
+        set xd [expr {$x + $half}]
+        vline m1 $xs $y_tie $dn
+        vline m1 $xs $dp $y_cs
+        square via1 $xs $y_cs 0.3
+        stack $xd $dn 1 3
+        stack $xd $dp 1 3
+        vline m3 $xd $dn $dp 0.2
+        square via1 $x $y_gn 0.3
+        if {$role eq "m1"} {
+            vline m1 $x $y_gp $y_vp 0.15
+            square via1 $x $y_vp 0.3
+            square via2 $xd $y_gn 0.4
+        } else {
+            square via1 $x $y_gp 0.3
+        }
+        set drain($i) $xd
+        set source($i) $xs
+    }
+    lassign $cx c0 c1 c2 c3
+    hline m2 [expr {$c0 - 0.3}] [expr {$drain(3) + 0.2}] $y_gn
+    hline m2 [expr {$c0 - 0.15}] [expr {$c3 + 3.2}] $y_vp
+    hline m2 [expr {$c1 - 0.15}] [expr {$c2 + 0.15}] $y_gp
+    pin VT m2 [expr {$c1 - 0.15}] [expr {$y_gp - 0.15}] [expr {$c1 + 0.15}] [expr {$y_gp + 0.15}]
+    hline m2 [expr {$source(0) - 0.15}] [expr {$source(3) + 0.15}] $y_cs
+    square via3 $drain(1) $at(track_G) 0.4
+    square via3 $drain(2) $at(track_Y) 0.4
+    set at(vp) [expr {$c3 + 3.0}]
+    riser $at(vp) $y_vp 2 $at(track_VP) 4
+    set at(g) $drain(1)
+    set at(y) $drain(2)
+    set left [expr {$c0 - $unit / 2.0}]
+    set right [expr {$c3 + $unit / 2.0}]
+    set y_t0 [expr {$y_cs + 1.0}]
+    well_tie $left $right $y_t0
+
+    # BIAS MIRROR
+    # MPB in two rows of half its fingers, gate rows facing over one ILIM strap on Metal2.
+    lassign $lim(MPB) wb lb nb
+    set nf [expr {$nb / 2}]
+    set xb [expr {($c0 + $c3) / 2.0}]
+    set y_a [expr {$y_t0 + 1.045 + $wb / 2.0}]
+    set y_ga [gate_at 1 $wb $y_a]
+    set y_gb [expr {$y_ga + 0.8}]
+    set y_b [expr {$y_gb + $wb / 2.0 + 0.125}]
+    set y_ilim [expr {($y_ga + $y_gb) / 2.0}]
+    set y_t1 [expr {[diff_at -1 $y_b] + $wb / 2.0 + 0.95}]
+    mos p xlim_mpb_a $nf $wb $lb $xb $y_a 1
+    mos p xlim_mpb_b $nf $wb $lb $xb $y_b -1
+    set da [diff_at 1 $y_a]
+    set db [diff_at -1 $y_b]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [column $xb $nf $lb $k]
+        if {$k % 2} {
+            vline m1 $x $da $db
+            square via1 $x $y_ilim 0.3
+        } else {
+            vline m1 $x $y_t0 $da
+            vline m1 $x $db $y_t1
+        }
+        if {$k < $nf} {
+            set xg [column $xb $nf $lb [expr {$k + 0.5}]]
+            square via1 $xg $y_ga 0.3
+            square via1 $xg $y_gb 0.3
+        }
+    }
+    set x1 [expr {[column $xb $nf $lb 0] - 0.2}]
+    set x2 [expr {[column $xb $nf $lb $nf] + 0.2}]
+    rect m2 $x1 [expr {$y_ga - 0.15}] $x2 [expr {$y_gb + 0.15}]
+    pin ILIM m2 $x1 [expr {$y_ga - 0.15}] [expr {$x1 + 1.0}] [expr {$y_gb + 0.15}]
+    well_tie $left $right $y_t1
+
+    # TAIL, ADAPTIVE MIRROR AND ENABLES
+    # One row, sources down to the tie, gates strapped on Metal2 just above the gate row and
+    # drains on Metal2 over the diffusion.
+    set wide 0
+    foreach key {MPT MPA MPZ MEN} { set wide [expr {max($wide, [lindex $lim($key) 0])}] }
+    set y_gc [expr {$y_t1 + 0.95 + $wide + 0.22}]
+    set y_strap [expr {$y_gc + 0.1}]
+    set y_dc [expr {$y_gc - 0.47}]
+    set x [expr {$left + 0.5}]
+    foreach key {MPT MPA MPZ MEN MEN} name {mpt mpa mpz mez meb} {
+        lassign $lim($key) wd ld nd
+        set width [cell_width p $nd $ld]
+        set c [expr {$x + $width / 2.0}]
+        mos p xlim_$name $nd $wd $ld $c [expr {$y_gc - $wd / 2.0 - 0.22 + 0.095}] 1
+        for {set k 0} {$k <= $nd} {incr k} {
+            set xk [column $c $nd $ld $k]
+            if {$k % 2} {
+                square via1 $xk $y_dc 0.3
+                lappend drains($name) $xk
+            } else {
+                vline m1 $xk $y_t1 $y_dc
+            }
+            if {$k < $nd} {
+                set xg [column $c $nd $ld [expr {$k + 0.5}]]
+                square via1 $xg $y_strap 0.3
+                lappend gates($name) $xg
+            }
+        }
+        set x [expr {$x + $width + 1.0}]
+    }
+    set x_mpzd [lindex $drains(mpz) 0]
+    vline m1 $x_mpzd $y_dc $y_strap
+    square via1 $x_mpzd $y_strap 0.3
+    hline m2 [expr {[lindex $gates(mpt) 0] - 0.6}] [expr {[lindex $gates(mpt) end] + 0.6}] $y_strap
+    hline m2 [expr {[lindex $gates(mpa) 0] - 0.6}] [expr {$x_mpzd + 0.2}] $y_strap
+    set x1 [expr {[lindex $gates(mez) 0] - 0.3}]
+    set x2 [expr {[lindex $gates(meb) end] + 0.3}]
+    hline m2 $x1 $x2 $y_strap
+    pin EN m2 $x1 [expr {$y_strap - 0.15}] $x2 [expr {$y_strap + 0.15}]
+    hline m2 [expr {[lindex $drains(mpt) 0] - 0.15}] [expr {[lindex $drains(mpa) end] + 0.15}] $y_dc
+    hline m2 [expr {$x_mpzd - 0.15}] [expr {[lindex $drains(mez) 0] + 0.15}] $y_dc
+    riser [lindex $gates(mpt) 0] $y_strap 2 $y_ilim 2
+    riser [lindex $drains(meb) 0] $y_dc 2 $y_ilim 2
+    riser [lindex $drains(mpt) 0] $y_dc 2 $y_cs 2
+    set at(z) [lindex $drains(mez) 0]
+    riser $at(z) $y_dc 2 $at(track_Z) 4
+
+    set at(well_top) [expr {$y_gc + 0.8}]
+    rect nwell [expr {$left - 0.3}] [expr {$y_gp - 0.6}] [expr {$right + 0.3}] $at(well_top)
+    foreach y [list $y_t0 $y_t1] { riser [expr {$right - 0.5}] $y 1 $::y_vout 4 }
+    set at(amp_right) [expr {$right + 0.3}]
+}
+
+# CLAMP AND ADAPTIVE TAIL NMOS
+# In a row after the amplifier, with the loop capacitor over them: top plate on the rail,
+# bottom plate down to G.
+
+proc clamp {} {
+    global lim y_tie y_vout at
+    set x [expr {$at(amp_right) + 1.0}]
+    set x0 $x
+    foreach key {MN4 MN4 MC} name {mn4 mn5 mc} {
+        lassign $lim($key) wd ld nd
+        set width [cell_width n $nd $ld]
+        set c [expr {$x + $width / 2.0}]
+        set y [expr {1.495 + $wd / 2.0}]
+        mos n xlim_$name $nd $wd $ld $c $y
+        set yd [diff_at 1 $y]
+        set yg [gate_at 1 $wd $y]
+        for {set k 0} {$k <= $nd} {incr k 2} { vline m1 [column $c $nd $ld $k] $y_tie $yd }
+        set xd [column $c $nd $ld 1]
+        switch $name {
+            mn4 {
+                vline m1 $xd $yd [expr {$yg + 0.08}]
+                rect m1 $c [expr {$yg - 0.08}] [expr {$xd + 0.13}] [expr {$yg + 0.08}]
+                riser $c $yg 1 $at(track_Y) 4
+            }
+            mn5 {
+                riser $c $yg 1 $at(track_Y) 4
+                riser $xd $yd 1 $at(track_Z) 4
+                track $at(y) $c $at(track_Y)
+                track $at(z) $xd $at(track_Z)
+            }
+            mc {
+                rect m1 [column $c $nd $ld 0.5] [expr {$yg - 0.1}] [column $c $nd $ld [expr {$nd - 0.5}]] [expr {$yg + 0.1}]
+                set x_gate [expr {$c - 1.5}]
+                riser $x_gate $yg 1 $at(track_G) 4
+                riser $xd $yd 1 $y_vout 4
+                track $at(g) $x_gate $at(track_G)
+            }
+        }
+        set x [expr {$x + $width + 1.0}]
+    }
+
+    set y_cc [expr {$y_vout + 1.7}]
+    mim xlim_cc $x0 $y_cc $lim(CC)
+    set x_g [expr {$x0 + 3.0}]
+    rect m5 [expr {$x_g - 1.0}] [expr {$y_cc - 1.3}] [expr {$x_g + 1.0}] [expr {$y_cc + 0.5}]
+    stack $x_g [expr {$y_cc - 0.8}] 4 5
+    riser $x_g [expr {$y_cc - 0.8}] 4 $at(track_G) 4
+    top_plate_to [expr {$x0 + 10.0}] $y_vout $y_cc
+    set at(clamp_right) [expr {max($x, $x0 + $lim(CC) + 1.2)}]
+}
+
+# DIVIDER AND TAP SELECT
+# The taps T15 to T0 come out at the bottom of RS15 to RS1. Under each sits its first-level
+# pass device, and each level below halves the count, its input rising on Metal1 at the middle
+# of the pair above. Each level has a TRIMB and a TRIM gate line on Metal2 that starts at its
+# inverter on the left.
+
+proc divider {} {
+    global lim y_tie y_vout y_rfp rpitch rgap at
+    set y_hi [expr {$y_rfp + 1.0}]
+    lassign $lim(MX) wx lx
+    lassign $lim(MTN) wn ln
+    lassign $lim(MTP) wp lp
+
+    # rows of the tree from the bottom
+    for {set level 3} {$level >= 0} {incr level -1} {
+        set y_link($level) [expr {1.5 + (3 - $level) * 3.05}]
+        set y_dev($level) [expr {$y_link($level) + 0.9}]
+        set y_line($level,1) [expr {$y_dev($level) + 0.95}]
+        set y_line($level,0) [expr {$y_dev($level) + 1.55}]
+    }
+    set y_tap [expr {$y_line(0,0) + 0.6}]
+    set y_rs [expr {$y_tap - 0.19}]
+
+    # inverters
+    set x_n [expr {$at(clamp_right) + 1.5}]
+    set x_p [expr {$x_n + 1.8}]
+    set x_ntap [expr {$x_p + 1.5}]
+    for {set level 0} {$level < 4} {incr level} {
+        set y $y_dev($level)
+        mos n xlim_mtn$level 1 $wn $ln $x_n $y
+        mos p xlim_mtp$level 1 $wp $lp $x_p $y 1
+        jog $x_n $y -1
+        jog $x_n $y 1
+        jog $x_p $y -1
+        hline m1 [expr {$x_p + 0.125}] [expr {$x_ntap - 0.3}] [diff_at 1 $y] 0.08
+        vline m1 [expr {$x_n + 0.9}] [diff_at 1 $y] $y_line($level,0)
+        square via1 [expr {$x_n + 0.9}] $y_line($level,0) 0.3
+        foreach x [list $x_n $x_p] w [list $wn $wp] {
+            vline m1 $x [gate_at 1 $w $y] $y_line($level,1)
+            square via1 $x $y_line($level,1) 0.3
+        }
+        pin TRIM$level m2 [expr {$x_n - 0.3}] [expr {$y_line($level,1) - 0.15}] [expr {$x_n + 0.3}] [expr {$y_line($level,1) + 0.15}]
+    }
+    vline m1 [expr {$x_n - 0.9}] $y_tie [diff_at 1 $y_dev(0)]
+    set y1 [expr {$y_dev(3) - 0.6}]
+    set y2 [expr {$y_dev(0) + 0.6}]
+    rect nsd [expr {$x_ntap - 0.5}] $y1 [expr {$x_ntap + 0.5}] $y2
+    rect nsc [expr {$x_ntap - 0.18}] [expr {$y1 + 0.3}] [expr {$x_ntap + 0.18}] [expr {$y2 - 0.3}]
+    vline m1 $x_ntap $y1 $y2 0.3
+    rect nwell [expr {$x_p - 0.75}] [expr {$y1 - 0.3}] [expr {$x_ntap + 0.8}] [expr {$y2 + 0.3}]
+    riser $x_ntap [expr {$y1 + 0.4}] 1 $y_vout 4
+
+    # RS15 to RS1, left to right
+    set x [expr {$x_ntap + 0.8 + 0.31 + 0.405 + 1.0 + 1.8 - 0.25}]
+    set longest [expr {$y_hi - $y_rs - 0.86}]
+    set last [expr {$x - 1.55}]
+    for {set k 15} {$k >= 1} {incr k -1} {
+        lassign [lindex $lim(RS) [expr {$k - 1}]] segment bends
+        lassign [stripe_plan $segment $bends $longest] n length
+        set from [expr {$k == 15 ? $last + 0.9 : $last}]
+        lassign [stripes xlim_rs$k $n $length $x $y_rs] first last
+        set tap($k) [expr {$first - 0.9}]
+        hline m2 $from $first $y_tap 0.185
+        set x [expr {$last + 0.25 + $rgap}]
+    }
+    set tap(0) [expr {$last + 0.9}]
+    hline m2 $last $tap(0) $y_tap 0.185
+
+    # RTOP at full height, T0 end first
+    set y_rt 1.35
+    lassign $lim(RTOP) segment bends
+    lassign [stripe_plan $segment $bends [expr {$y_hi - $y_rt - 0.86}]] n length
+    lassign [stripes xlim_rtop $n $length $x $y_rt] first last
+    vline m1 $tap(0) [expr {$y_rt + 0.19}] $y_dev(0)
+    hline m1 $tap(0) $first [expr {$y_rt + 0.19}] 0.145
+    hline m2 [expr {$first - 0.5}] $first [expr {$y_rt + 0.19}] 0.185
+    riser $last [expr {$y_rt + 0.19}] 2 $y_vout 4
+    set at(right) [expr {$last + 0.25}]
+
+    # first level under the taps, then each level under the middle of its pairs
+    for {set k 0} {$k < 16} {incr k} { lappend inputs $tap($k) }
+    for {set level 0} {$level < 4} {incr level} {
+        set outputs {}
+        set y $y_dev($level)
+        set top [expr {$level == 0 ? $y_tap : $y_link([expr {$level - 1}])}]
+        set k 0
+        foreach input $inputs {
+            set c [expr {$input - 0.9}]
+            mos n xlim_mx${level}_$k 1 $wx $lx $c $y
+            jog $c $y 1
+            vline m1 $input [diff_at 1 $y] $top
+            square via1 $input $top 0.3
+            jog $c $y -1
+            set out [expr {$c - 0.9}]
+            vline m1 $out [diff_at 1 $y] $y_link($level)
+            square via1 $out $y_link($level) 0.3
+            lappend outputs $out
+            set line [expr {$k % 2}]
+            vline m1 $c [gate_at 1 $wx $y] $y_line($level,$line)
+            square via1 $c $y_line($level,$line) 0.3
+            incr k
+        }
+        set c [expr {[lindex $inputs 0] - 0.9}]
+        foreach line {0 1} { hline m2 [expr {$x_n - 0.3}] [expr {$c + 0.15}] $y_line($level,$line) }
+        set inputs {}
+        foreach {a b} $outputs {
+            hline m2 $a $b $y_link($level)
+            lappend inputs [expr {($a + $b) / 2.0}]
+        }
+    }
+    riser [lindex $inputs 0] $y_link(3) 2 $at(track_VP) 4
+    track $at(vp) [lindex $inputs 0] $at(track_VP)
+
+    # RBOT over the amplifier, VSS end down to the substrate tie and T15 end over to its tap
+    set y_rb [expr {$at(well_top) + 0.6}]
+    lassign $lim(RBOT) segment bends
+    lassign [stripe_plan $segment $bends [expr {$y_hi - $y_rb - 0.86}]] n length
+    lassign [stripes xlim_rbot $n $length 0.5 $y_rb] first last
+    riser $first [expr {$y_rb + 0.19}] 2 $y_tie 1
+    set y_t15 [expr {$y_rb + 0.19}]
+    stack $last $y_t15 2 4
+    track $last $tap(15) $y_t15
+    riser $tap(15) $y_t15 4 $y_tap 2
 }
 
 proc limiter {} {
-    global y_tie y_track y_top y_vout
-
-    # clamp and error amplifier input
-    set y_n 4.5
-    mos n xlim_mc 1 3 0.3 2.0 $y_n
-    mos n xlim_ma 1 0.7 8 8.5 $y_n
-    set yd [diff_y n $y_n]
-    foreach x {1.66 4.31} { rect m1 [expr {$x - 0.13}] $y_tie [expr {$x + 0.13}] [expr {$yd - 0.1}] }
-    stack 2.34 $yd 1 2
-    rect m2 2.34 [expr {$yd - 0.2}] 3.4 [expr {$yd + 0.2}]
-    to_track 3.2 $yd 2 VRAIL
-    to_track 2.0 [gate_y n 3 $y_n] 1 Z 0.3
-    to_track 12.69 $yd 1 D 0.3
-    to_track 8.5 [gate_y n 0.7 $y_n] 1 ILIM 0.3
-
-    # PMOS row in the rail's well, sources strapped up to the well tie on Metal1
-    set y_p 16.5
-    set y_ntap 20.0
-    set yd [diff_y p $y_p]
-    mos p xlim_ms1 2 4 1 2.5 $y_p
-    mos p xlim_men 2 4 1 7.0 $y_p
-    mos p xlim_mpd 1 0.5 0.5 10.8 $y_p
-    mos p xlim_mpo 8 0.5 0.5 16.5 $y_p
-    foreach x {1.12 3.88 5.62 8.38} { rect m1 [expr {$x - 0.13}] [expr {$yd + 1.4}] [expr {$x + 0.13}] [expr {$y_ntap - 0.2}] }
-    rect nwell 0.2 [expr {$y_p - 2.7}] 21.0 [expr {$y_ntap + 0.9}]
-    rect nsd 0.5 [expr {$y_ntap - 0.5}] 20.5 [expr {$y_ntap + 0.5}]
-    rect nsc 0.8 [expr {$y_ntap - 0.18}] 20.2 [expr {$y_ntap + 0.18}]
-    rect m1 0.5 [expr {$y_ntap - 0.3}] 20.5 [expr {$y_ntap + 0.3}]
-    stack 0.6 $y_ntap 1 3
-    riser 0.6 $y_ntap 3 $y_vout 4
-
-    set y_gate [gate_y p 4 $y_p]
-    stack 2.5 $y_gate 1 3
-    to_track 2.5 $yd 1 N1
-    to_track 7.0 $yd 1 E
-    to_track 6.31 $y_gate 1 T
-
-    set y_gate [gate_y p 0.5 $y_p]
-    rect m1 11.11 [expr {$y_gate - 0.08}] 11.37 $yd
-    rect m1 11.1 [expr {$y_gate - 0.08}] 13.1 [expr {$y_gate + 0.08}]
-    to_track 11.24 $yd 1 D 0.3
-    rect m1 10.23 $yd 10.49 [expr {$yd + 0.4}]
-    to_track 10.36 $yd 1 E 0.3
-
-    set y_source [expr {$yd + 0.75}]
-    rect m2 13.6 [expr {$yd - 0.15}] 19.4 [expr {$yd + 0.15}]
-    rect m2 12.85 [expr {$y_source - 0.15}] 20.15 [expr {$y_source + 0.15}]
-    for {set k 0} {$k <= 8} {incr k} {
-        set x [column 16.5 8 0.5 $k]
-        if {$k % 2} {
-            rect m1 [expr {$x - 0.13}] $yd [expr {$x + 0.13}] [expr {$yd + 0.4}]
-            square via1 $x $yd 0.3
-        } else {
-            rect m1 [expr {$x - 0.13}] $yd [expr {$x + 0.13}] [expr {$y_source + 0.15}]
-            rect via1 [expr {$x - 0.13}] [expr {$y_source - 0.15}] [expr {$x + 0.13}] [expr {$y_source + 0.15}]
-        }
-    }
-    to_track 13.86 $yd 2 Z
-    to_track 12.98 $y_source 2 E
-
-    # loop capacitor, top plate on the rail
-    mim xlim_cf 4.0 23.0 12
-    top_plate_to 10.6 $y_vout 23.0
-    rect m5 17.0 29.0 21.9 30.2
-    stack 21.6 29.6 3 5
-
-    # start-up leak in its own well on ILIM
-    set x_q 4.05
-    set y_q 40.65
-    place $x_q $y_q
-    magic::gencell sg13g2::sg13_lv_pmos xlim_mq w 0.15 l 12 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 \
-        viagate 0 doports 0 diffcov 80 polycov 30 full_metal 0
-    rect nwell 3.5 [expr {$y_q - 0.4}] 17.9 [expr {$y_q + 2.9}]
-    rect nsd 4.0 [expr {$y_q + 1.5}] 17.4 [expr {$y_q + 2.5}]
-    rect nsc 4.3 [expr {$y_q + 1.82}] 17.1 [expr {$y_q + 2.18}]
-    rect m1 4.0 [expr {$y_q + 1.7}] 17.4 [expr {$y_q + 2.3}]
-    rect m1 4.38 [expr {$y_q + 0.38}] 4.64 [expr {$y_q + 1.8}]
-    stack 16.9 [expr {$y_q + 2.0}] 1 2
-    rect m2 16.7 [expr {$y_q + 1.8}] 21.8 [expr {$y_q + 2.2}]
-    stack 21.6 [expr {$y_q + 2.0}] 2 3
-    square via1 16.95 [expr {$y_q + 0.46}] 0.3
-    square via1 10.73 [expr {$y_q + 0.155}] 0.3
-    rect m2 10.5 [expr {$y_q - 0.05}] 23.2 [expr {$y_q + 0.65}]
-    stack 23.0 [expr {$y_q + 0.3}] 2 3
-
-    # divider
-    set rz [divider xlim_rz 3 25.0]
-    set rs1 [divider xlim_rs1 49 [expr {[lindex $rz 2] + 3.0}]]
-    set rs2 [divider xlim_rs2 90 [expr {[lindex $rs1 2] + 3.0}] 1]
-    lassign $rz x1 y1 x2 y2
-    set yb [expr {$y1 + 0.19}]
-    stack [expr {$x1 + 0.25}] $yb 2 3
-    rect m3 24.0 [expr {$yb - 0.2}] [expr {$x1 + 0.45}] [expr {$yb + 0.2}]
-    riser 24.2 $yb 3 $y_track(Z) 4
-    riser [expr {$x2 - 0.25}] [expr {$y2 - 0.19}] 2 $y_top(VSS) 4
-    set x_vss [expr {$x2 - 0.25}]
-    lassign $rs1 x1 y1 x2 y2
-    stack [expr {$x1 + 0.25}] $yb 2 3
-    set x_n1 [expr {$x1 - 1.5}]
-    rect m3 [expr {$x_n1 - 0.2}] [expr {$yb - 0.2}] [expr {$x1 + 0.45}] [expr {$yb + 0.2}]
-    riser $x_n1 $yb 3 $y_track(N1) 4
-    riser [expr {$x2 - 0.25}] [expr {$y2 - 0.19}] 2 $y_top(T) 4
-    lassign $rs2 x1 y1 x2 y2
-    riser [expr {$x1 + 0.25}] [expr {$y2 - 0.19}] 2 $y_top(T) 4
-    riser [expr {$x2 - 0.25}] [expr {$y2 - 0.19}] 2 $y_top(ILIM) 4
-    rect m4 21.3 [expr {$y_top(T) - 0.25}] [expr {$x1 + 0.55}] [expr {$y_top(T) + 0.25}]
-    rect m4 21.3 [expr {$y_top(ILIM) - 0.25}] [expr {$x2 + 0.05}] [expr {$y_top(ILIM) + 0.25}]
-    rect m4 22.7 [expr {$y_top(VSS) - 0.25}] [expr {$x_vss + 0.3}] [expr {$y_top(VSS) + 0.25}]
-    riser 21.6 $y_track(ILIM) 4 $y_top(ILIM) 4
-    riser 22.3 $y_track(T) 4 $y_top(T) 4
-    riser 23.0 $y_tie 1 $y_top(VSS) 4
-
-    # tracks
-    track Z 2.0 24.2
-    track D 11.24 12.69
-    track ILIM 8.5 21.6
-    track N1 2.5 $x_n1
-    track T 6.31 22.3
-    track E 7.0 12.98
-    track VRAIL [expr {$::rail_from - $::ox}] 10.6
-
-    # ports
-    pin ILIM m4 8.5 [expr {$y_track(ILIM) - 0.25}] 10.5 [expr {$y_track(ILIM) + 0.25}]
-    set y 45.0
-    foreach name {VT EN TRIM0 TRIM1 TRIM2 TRIM3} {
-        rect m4 0.5 $y 2.5 [expr {$y + 0.5}]
-        pin $name m4 0.5 $y 2.5 [expr {$y + 0.5}]
-        set y [expr {$y + 1.2}]
-    }
-    return [lindex $rs2 2]
+    amplifier
+    clamp
+    divider
+    track [expr {$::rail_from - $::ox}] $::at(right) $::y_vout
+    return $::at(right)
 }
+
+set rail_from [lindex $spans 2 1]
 
 set ox [expr {$rect_right + 5.0}]
 set core_right [expr {$ox + [limiter] + 1.0}]
 set ox 0.0
 
 # substrate tie along the whole core
-set tie_right [expr {$rect_right + 5.0 + 23.5}]
+set tie_right $core_right
 place 0 [expr {$y_tie - 0.18}] $tie_right [expr {$y_tie + 0.18}]
 sg13g2::subconn_draw
 rect m1 0 [expr {$y_tie - 0.3}] $tie_right [expr {$y_tie + 0.3}]

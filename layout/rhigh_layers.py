@@ -37,11 +37,16 @@ def main():
         stripes.add(cell.cell_index())
 
     top = layout.top_cell()
-    bodies = db.Region([instance.cell.bbox_per_layer(index["GatPoly"]).transformed(instance.trans)
-                        for instance in top.each_inst() if instance.cell_index in stripes])
-    blocks = bodies.sized(um(0.5), 0).merged().sized(-um(0.5), 0)
+    bodies = [instance.cell.bbox_per_layer(index["GatPoly"]).transformed(instance.trans)
+              for instance in top.each_inst() if instance.cell_index in stripes]
+    # The merged outline only groups the stripes: its corners come back off the grid after
+    # sizing, so each block's box is taken from the stripes themselves.
+    blocks = db.Region(bodies).sized(um(0.5), 0).merged()
     for block in blocks.each():
-        box = block.bbox()
+        box = db.Box()
+        for body in bodies:
+            if block.bbox().overlaps(body):
+                box += body
         implant = box.enlarged(um(IMPLANT), um(IMPLANT))
         for name in ("pSD", "nSD", "EXTBlock"):
             top.shapes(index[name]).insert(implant)
