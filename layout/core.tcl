@@ -313,7 +313,7 @@ for {set x [expr {$left + 0.5}]} {$x < $right} {set x [expr {$x + 5.0}]} {
 # Local x from the limiter's left edge. Columns from the left: the amplifier and bias block
 # with RBOT above it, the clamp and adaptive-tail NMOS under CC, then the trim inverters and
 # the pass tree under RS15 to RS1, and RTOP at full height. Tracks on Metal4 run right from
-# the amplifier along the bottom; at() passes places between the parts.
+# the amplifier along the bottom. The array at carries positions from one part to the next.
 
 set rpitch 0.7          ;# rhigh stripe pitch
 set rgap 1.3            ;# poly gap between resistors, wide enough for their own implant blocks
@@ -428,6 +428,8 @@ proc amplifier {} {
 
     # BIAS MIRROR
     # MPB in two rows of half its fingers, gate rows facing over one ILIM strap on Metal2.
+    # Each PMOS row keeps its diffusion 0.45 um off the well tie, so that the pSD drawn 0.3 um
+    # around it clears the tie's N+.
     lassign $lim(MPB) wb lb nb
     set nf [expr {$nb / 2}]
     set xb [expr {($c0 + $c3) / 2.0}]
