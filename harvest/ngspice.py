@@ -7,15 +7,22 @@ import numpy as np
 
 # Lines that void a run. A failed operating point turns into a transient one silently,
 # which leaves latches and the beta multiplier in an arbitrary state, so it voids a run too.
+# KLU warns of a singular matrix on the first Newton step where off switches isolate a node
+# and then recovers by gmin stepping, so that warning is not fatal; a run that does not
+# recover aborts or comes short of its points. A nodeset or .ic on a net that is not there
+# is fatal, because ngspice only warns and goes on from the wrong state.
 TRANSIENT_OP = re.compile(r"transient op started", re.IGNORECASE)
 FATAL = [
     re.compile(r"^\s*error", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"non-existent node", re.IGNORECASE),
 ]
+
+# Inner nets of the core in a deck, from the level above it (xh.xcore.xrect.v1)
+CORE_NET = re.compile(r"\b(xcore)\.((?:x[A-Za-z0-9_]+\.)*[A-Za-z0-9_]+)")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -39,6 +46,27 @@ def header_lines():
     return lines
 
 
+def core_is_flat(netlist_text):
+    """True for an extracted core, which is one flat subcircuit with no xrect instance."""
+    if not re.search(r"^\s*\.subckt\s+core\b", netlist_text, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError("the netlist holds no core subcircuit")
+    return not re.search(r"^\s*xrect\s", netlist_text, re.IGNORECASE | re.MULTILINE)
+
+
+def localize(deck, flat):
+    """Name the core's inner nets as the netlist does: an extraction joins levels with '_'."""
+    if not flat:
+        return deck
+    return CORE_NET.sub(lambda match: match.group(1) + "." + match.group(2).replace(".", "_"), deck)
+
+
+def netlist_is_flat():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return False
+    return core_is_flat(Path(path).read_text(errors="replace"))
+
+
 def run(deck, folder, name, timeout=1800, transient_op_ok=False):
     """Run one batch deck in folder; return the log text or raise.
 
@@ -49,7 +77,7 @@ def run(deck, folder, name, timeout=1800, transient_op_ok=False):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
+    deck_path.write_text(localize(deck, netlist_is_flat()))
     with open(log_path, "w") as log:
         try:
             proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,

@@ -311,3 +311,39 @@ def test_whole_and_startup_decks_carry_a_code_line():
     root = Path(__file__).resolve().parent.parent
     for name in ("whole.sp", "startup.sp"):
         assert len(coded.CODE_LINE.findall((root / "benches" / name).read_text())) == 1
+
+
+# EXTRACTED CORE NAMES
+
+SCHEMATIC_CORE = """.subckt core RFP RFN VRAIL VT ILIM EN TRIM0 TRIM1 TRIM2 TRIM3 VSS
+xrect RFP RFN VRAIL VSS rectifier
+.ends core
+"""
+FLAT_CORE = """.subckt core RFP RFN VRAIL VT ILIM EN TRIM0 TRIM1 TRIM2 TRIM3 VSS
+X4 xrect_xstage1_b xrect_xstage1_a xrect_v1 xrect_v1 sg13_lv_pmos w=2u l=0.13u
+.ends
+"""
+
+
+def test_core_flatness_is_read_from_the_netlist():
+    assert not ngspice.core_is_flat(SCHEMATIC_CORE)
+    assert ngspice.core_is_flat(FLAT_CORE)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.core_is_flat(".subckt bias VRAIL ILIM ITHR ICMP VSS\n.ends\n")
+
+
+def test_inner_nets_follow_the_extraction():
+    deck = ".ic v(xh.xcore.xrect.v1)=0.3 v(xh.xcore.xrect.xstage2.a)=0.4 v(vrail)=0.9\n"
+    flat = ngspice.localize(deck, True)
+    assert flat == ".ic v(xh.xcore.xrect_v1)=0.3 v(xh.xcore.xrect_xstage2_a)=0.4 v(vrail)=0.9\n"
+    assert ngspice.localize(deck, False) == deck
+
+
+def test_missing_nodeset_net_voids_a_run():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log("Warning : Nodeset on non-existent node - xh.xcore.xrect.v1, ignored\n")
+
+
+def test_recovered_singular_matrix_stands():
+    ngspice.check_log("Warning: singular matrix:  check node xh.xcore.xlim_s2_1\n"
+                      "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
