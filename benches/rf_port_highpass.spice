@@ -15,11 +15,11 @@ rport_n port_src_n port_n 25
 * The alternative to the low-pass match, solved from the same run: a feed capacitor in each
 * line and one coil across the pins, whose loss is a parallel 30 omega L.
 vfeed_p port_p feed_p 0
-cfeed_p feed_p match_p 712.8f
+cfeed_p feed_p match_p 726.8f
 vfeed_n port_n feed_n 0
-cfeed_n feed_n match_n 712.8f
-lshunt match_p match_n 58.64n
-rcoil match_p match_n 10.53k
+cfeed_n feed_n match_n 726.8f
+lshunt match_p match_n 50.89n
+rcoil match_p match_n 9.14k
 * the feed capacitors leave the pins with no DC path, so they are held at ground through 1 Gohm
 rdc_p match_p 0 1g
 rdc_n match_n 0 1g

@@ -76,13 +76,14 @@ there up the same run holds PG at 0 V until 0.92 V.
 Steady-state search at -22 dBm
 ------------------------------
 
-The stretch row at -22 dBm into 1 Mohm prints no figure. With the rail clamped near 1.19 V at
-tt, delivered power grows about as the fourth power of the source, so the square-law amplitude
-update rings about the target while the capacitor current follows it, and twenty runs are not
-enough. The search first failed on the pre-charge alone (no two runs near the target power
-bracketed the root), which is fixed by bracketing on every run when the near ones do not. The
-amplitude update is open and kept in tests/test_steady.py as a listed miss (xfail). The binding
-rows at -16, -19 and -10 dBm converge in four to nine runs.
+The stretch row at -22 dBm into 1 Mohm printed no figure at tt and slow_cold. With the rail
+clamped near 1.19 V, delivered power grew about as the fourth power of the source, so the
+square-law amplitude update rang about the target while the capacitor current followed it, and
+twenty runs were not enough. A run at half the target power had also bounded the pre-charge
+bracket from above, although it was run at another source level. The amplitude step now
+follows the power law measured between the last two runs, and the bracket takes only runs near
+the target power (commit d53d3e3). The held-out case in tests/test_steady.py passes and is no
+longer a listed miss.
 
 Rail overshoot while charging 100 pF
 ------------------------------------
@@ -95,3 +96,24 @@ through 0.2 to 0.5 pF. The row whole_rail_max now holds the highest rail of that
 open, at 1.362 V at tt, 1.325 V at slow_cold and 1.305 V at fast_hot (fresh-clone CI run of
 commit d91355e). The planned fix is a faster path to the clamp gate (a larger feed-forward capacitor or
 a gate pre-bias), checked again against the loop margin.
+
+Nets of the extracted core named as in the schematic
+----------------------------------------------------
+
+With the core's layout key set, the trim search and rf_steady named the stage nets as
+``xh.xcore.xrect.v1``, but an extracted core is one flat subcircuit whose nets are
+``xh.xcore.xrect_v1``. ngspice only warned that the nodesets and initial conditions were on
+nets that do not exist, and went on from the symmetric latch state. The decks that Python
+writes now take the extraction's names when the netlist is flat, and that warning voids a run
+(commit 0fd9b7e). The same runs showed that ngspice's default solver took 0.3 s a DC point on
+the extracted core (2,000 capacitors and 208 rhigh stripes) against 12 ms with KLU, which every
+configuration now selects.
+
+L-match solved on the schematic
+-------------------------------
+
+The L-match was solved on the schematic's pins, 7.68 kohm in parallel with 0.123 pF at tt and
+-16 dBm. The extracted core adds 66 fF of wiring across the pins (8.03 kohm in parallel with
+0.189 pF), and the same match then passed only 49.7 % of the available power out of the port
+and delivered 27.6 % at the pins (rf_steady at tt, -16 dBm into 100 kohm, commit 0fd9b7e). The
+match is now solved on the extracted core.
