@@ -12,6 +12,8 @@ SEARCH_TEMP = 27.0
 SWEEP = (0.55, 1.25, 0.002)
 CODES = range(16)
 MID_CODE = 8
+# codes that the search may pick over mismatch with room left at either end
+INNER_CODES = (2, 13)
 REPEAT_TOLERANCE_V = 1e-4
 STRAP_ON = 1.0
 STRAP_OFF = 1e12
@@ -194,6 +196,25 @@ def choose_code(thresholds, target=TARGET_V):
     return codes[int(np.argmin(errors))]
 
 
+def trim_span(thresholds, target=TARGET_V):
+    """Lowest and highest mid-code threshold that the search still trims with an inner code.
+
+    Every code's threshold scales with the mid code's, so a part whose mid code trips at u
+    picks the inner code k over its outer neighbour j while the target lies nearer to
+    u * v_k / v_mid, up to where it sits midway between the two.
+    """
+    mid = thresholds.get(MID_CODE)
+    if mid is None:
+        raise waveform.MeasureError("the mid code's threshold lies outside the sweep")
+    ends = []
+    for inner, outer in ((INNER_CODES[0], INNER_CODES[0] - 1), (INNER_CODES[1], INNER_CODES[1] + 1)):
+        pair = thresholds.get(inner), thresholds.get(outer)
+        if None in pair:
+            raise waveform.MeasureError(f"code {inner} or {outer} lies outside the sweep")
+        ends.append(2 * target * mid / sum(pair))
+    return min(ends), max(ends)
+
+
 def search(folder):
     """Thresholds of the search sweeps in folder and the code that they pick."""
     thresholds = {code: search_threshold(Path(folder) / f"search{code}.dat") for code in CODES}
@@ -222,7 +243,7 @@ def evaluate(folder, steps, deck_code):
             "the sample did not keep one mismatch draw")
     rise = threshold(folder / "rise.dat", True)
     fall = threshold(folder / "fall.dat", False)
-    return {
+    results = {
         "vrise_v": rise,
         "vfall_v": fall,
         "hyst_mv": 1e3 * (rise - fall),
@@ -231,6 +252,13 @@ def evaluate(folder, steps, deck_code):
         "trim_code": code,
         "repeat_uv": 1e6 * abs(mid - last),
     }
+
+    # an outer code can lie beyond the sweep at the extreme corners
+    try:
+        results["trim_span_low_v"], results["trim_span_high_v"] = trim_span(thresholds)
+    except waveform.MeasureError as exc:
+        print(f"# no trim span: {exc}")
+    return results
 
 
 def main(argv=None):

@@ -311,3 +311,29 @@ def test_whole_and_startup_decks_carry_a_code_line():
     root = Path(__file__).resolve().parent.parent
     for name in ("whole.sp", "startup.sp"):
         assert len(coded.CODE_LINE.findall((root / "benches" / name).read_text())) == 1
+
+
+def geometric_thresholds(step=1.034):
+    return {code: 0.9 * step ** (code - pg_trim.MID_CODE) for code in range(16)}
+
+
+def test_trim_span_known():
+    low, high = pg_trim.trim_span(geometric_thresholds())
+    assert low == pytest.approx(0.7487, abs=1e-3)
+    assert high == pytest.approx(1.1183, abs=1e-3)
+    narrow_low, narrow_high = pg_trim.trim_span(geometric_thresholds(1.017))
+    assert (narrow_low, narrow_high) == pytest.approx((0.8203, 1.0039), abs=1e-3)
+
+
+def test_trim_span_codes_in_either_order():
+    falling = {code: 0.9 * 1.034 ** (pg_trim.MID_CODE - code) for code in range(16)}
+    low, high = pg_trim.trim_span(falling)
+    assert (low, high) == pytest.approx((0.7241, 1.0815), abs=1e-3)
+
+
+def test_trim_span_needs_the_edge_codes():
+    for missing in (1, 2, 8, 13, 14):
+        thresholds = geometric_thresholds()
+        thresholds[missing] = None
+        with pytest.raises(MeasureError):
+            pg_trim.trim_span(thresholds)
