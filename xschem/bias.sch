@@ -11,13 +11,13 @@ C {iopin.sym} -400 -160 0 0 {name=p3 lab=ITHR}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=ICMP}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=VSS}
 T {BETA MULTIPLIER} -100 -150 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=8u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=NC}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VRAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=PB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VRAIL}
-T {4 units of 2/8, weak inversion keeps V_SG near 0.3 V} 90 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP2 l=8u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 units of 2/4, weak inversion keeps V_SG near 0.3 V} 90 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP2 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l5 lab=PB}
 C {lab_pin.sym} 1020 -30 0 1 {name=l6 lab=VRAIL}
 C {lab_pin.sym} 980 0 0 0 {name=l7 lab=PB}
@@ -52,18 +52,18 @@ C {lab_pin.sym} 2000 190 0 0 {name=l25 lab=NR}
 C {lab_pin.sym} 2000 250 0 0 {name=l26 lab=VSS}
 T {sets I_ref = V_t ln(8) / R_B, about 30 nA} 2040 200 0 0 0.25 0.25 {}
 T {OUTPUTS} -100 470 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=MPT l=8u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=MPT l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l27 lab=ITHR}
 C {lab_pin.sym} 20 590 0 1 {name=l28 lab=VRAIL}
 C {lab_pin.sym} -20 620 0 0 {name=l29 lab=PB}
 C {lab_pin.sym} 20 620 0 1 {name=l30 lab=VRAIL}
-T {1x copy into the pgood threshold branch. Its mismatch to MP2 moves V_T directly, so the mirror is sized for area rather than speed} 90 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 620 0 0 {name=MPC l=8u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1x copy into the pgood threshold branch} 90 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 620 0 0 {name=MPC l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 650 0 1 {name=l31 lab=ICMP}
 C {lab_pin.sym} 1020 590 0 1 {name=l32 lab=VRAIL}
 C {lab_pin.sym} 980 620 0 0 {name=l33 lab=PB}
 C {lab_pin.sym} 1020 620 0 1 {name=l34 lab=VRAIL}
-T {two units, 1/2 copy for reference good} 1090 600 0 0 0.25 0.25 {}
+T {one unit, 1/2 copy for reference good} 1090 600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 620 0 0 {name=MNL l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 590 0 1 {name=l35 lab=ILIM}
 C {lab_pin.sym} 2020 650 0 1 {name=l36 lab=VSS}

@@ -128,8 +128,8 @@ def bias(p):
     n, pm = placers(sh, g)
 
     g.section("BETA MULTIPLIER")
-    pm("MP1", "NC", "PB", "VRAIL", "VRAIL", 8, 8, 4, "4 units of 2/8, weak inversion keeps V_SG near 0.3 V")
-    pm("MP2", "PB", "PB", "VRAIL", "VRAIL", 8, 8, 4, "matches MP1, long L for low output conductance")
+    pm("MP1", "NC", "PB", "VRAIL", "VRAIL", 4, 4, 2, "2 units of 2/4, weak inversion keeps V_SG near 0.3 V")
+    pm("MP2", "PB", "PB", "VRAIL", "VRAIL", 4, 4, 2, "matches MP1, long L for low output conductance")
     n("MC1", "NC", "NC", "NG", "VSS", 4, 2, 1, "cascode bias diode, wide for a small V_GS")
     n("MC2", "PB", "NC", "ND", "VSS", 16, 2, 4, "4 fingers of MC1, holds MN2 V_DS near that of MN1 against DIBL")
     n("MN1", "NG", "NG", "VSS", "VSS", 2, 8, 4, "4 units of 0.5/8, V_GS stays above 0.1 V at fast_hot")
@@ -138,10 +138,8 @@ def bias(p):
            "sets I_ref = V_t ln(8) / R_B, about 30 nA")
 
     g.section("OUTPUTS")
-    pm("MPT", "ITHR", "PB", "VRAIL", "VRAIL", 8, 8, 4,
-       "1x copy into the pgood threshold branch. Its mismatch to MP2 moves V_T directly, "
-       "so the mirror is sized for area rather than speed")
-    pm("MPC", "ICMP", "PB", "VRAIL", "VRAIL", 4, 8, 2, "two units, 1/2 copy for reference good")
+    pm("MPT", "ITHR", "PB", "VRAIL", "VRAIL", 4, 4, 2, "1x copy into the pgood threshold branch")
+    pm("MPC", "ICMP", "PB", "VRAIL", "VRAIL", 2, 4, 1, "one unit, 1/2 copy for reference good")
     n("MNL", "ILIM", "NG", "VSS", "VSS", 2, 8, 4,
       "1x copy, no cascode so that the pin works down to 0.15 V")
 
@@ -200,11 +198,11 @@ def pgood(p):
 
     g.section("COMPARATOR")
     n("MTL", "CS", "VD", "VSS", "VSS", 2, 4, 1, "tail, one MT unit, I_ref/2")
-    n("MI1", "O1B", "ITHR", "CS", "VSS", 4, 4, 2, "input pair, two units of 2/4 for a 1 mV offset")
-    n("MI2", "O1", "VP", "CS", "VSS", 4, 4, 2, "tap side on the high-impedance node, so O2 reads below at power-up")
-    pm("MPL1", "O1B", "O1B", "VRAIL", "VRAIL", 4, 4, 2, "load diode, two units of 2/4 like MPL2")
-    pm("MPL2", "O1", "O1B", "VRAIL", "VRAIL", 4, 4, 2, "matches MPL1")
-    pm("MPS", "O2", "O1", "VRAIL", "VRAIL", 4, 4, 2, "second stage, same size as the load")
+    n("MI1", "O1B", "ITHR", "CS", "VSS", 2, 2, 1, "input pair, small gates so the taps settle fast")
+    n("MI2", "O1", "VP", "CS", "VSS", 2, 2, 1, "tap side on the high-impedance node, so O2 reads below at power-up")
+    pm("MPL1", "O1B", "O1B", "VRAIL", "VRAIL", 2, 2, 1, "load diode, 2/2 like MPL2 for matching")
+    pm("MPL2", "O1", "O1B", "VRAIL", "VRAIL", 2, 2, 1, "matches MPL1")
+    pm("MPS", "O2", "O1", "VRAIL", "VRAIL", 2, 2, 1, "second stage, same size as the load")
     n("MNS", "O2", "VD", "VSS", "VSS", 1, 4, 1, "half the tail, so the second stage adds no offset")
 
     g.section("REFERENCE GOOD")

@@ -342,31 +342,31 @@ C {lab_pin.sym} 20 4490 0 1 {name=l200 lab=VSS}
 C {lab_pin.sym} -20 4460 0 0 {name=l201 lab=VD}
 C {lab_pin.sym} 20 4460 0 1 {name=l202 lab=VSS}
 T {tail, one MT unit, I_ref/2} 90 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4460 0 0 {name=MI1 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4460 0 0 {name=MI1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 4430 0 1 {name=l203 lab=O1B}
 C {lab_pin.sym} 1020 4490 0 1 {name=l204 lab=CS}
 C {lab_pin.sym} 980 4460 0 0 {name=l205 lab=ITHR}
 C {lab_pin.sym} 1020 4460 0 1 {name=l206 lab=VSS}
-T {input pair, two units of 2/4 for a 1 mV offset} 1090 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4460 0 0 {name=MI2 l=4u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, small gates so the taps settle fast} 1090 4440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4460 0 0 {name=MI2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 4430 0 1 {name=l207 lab=O1}
 C {lab_pin.sym} 2020 4490 0 1 {name=l208 lab=CS}
 C {lab_pin.sym} 1980 4460 0 0 {name=l209 lab=VP}
 C {lab_pin.sym} 2020 4460 0 1 {name=l210 lab=VSS}
 T {tap side on the high-impedance node, so O2 reads below at power-up} 2090 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 4460 0 0 {name=MPL1 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 4460 0 0 {name=MPL1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 4490 0 1 {name=l211 lab=O1B}
 C {lab_pin.sym} 3020 4430 0 1 {name=l212 lab=VRAIL}
 C {lab_pin.sym} 2980 4460 0 0 {name=l213 lab=O1B}
 C {lab_pin.sym} 3020 4460 0 1 {name=l214 lab=VRAIL}
-T {load diode, two units of 2/4 like MPL2} 3090 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPL2 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load diode, 2/2 like MPL2 for matching} 3090 4440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPL2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4710 0 1 {name=l215 lab=O1}
 C {lab_pin.sym} 20 4650 0 1 {name=l216 lab=VRAIL}
 C {lab_pin.sym} -20 4680 0 0 {name=l217 lab=O1B}
 C {lab_pin.sym} 20 4680 0 1 {name=l218 lab=VRAIL}
 T {matches MPL1} 90 4660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPS l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 4710 0 1 {name=l219 lab=O2}
 C {lab_pin.sym} 1020 4650 0 1 {name=l220 lab=VRAIL}
 C {lab_pin.sym} 980 4680 0 0 {name=l221 lab=O1}
