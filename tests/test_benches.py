@@ -347,3 +347,29 @@ def test_missing_nodeset_net_voids_a_run():
 def test_recovered_singular_matrix_stands():
     ngspice.check_log("Warning: singular matrix:  check node xh.xcore.xlim_s2_1\n"
                       "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def geometric_thresholds(step=1.034):
+    return {code: 0.9 * step ** (code - pg_trim.MID_CODE) for code in range(16)}
+
+
+def test_trim_span_known():
+    low, high = pg_trim.trim_span(geometric_thresholds())
+    assert low == pytest.approx(0.7487, abs=1e-3)
+    assert high == pytest.approx(1.1183, abs=1e-3)
+    narrow_low, narrow_high = pg_trim.trim_span(geometric_thresholds(1.017))
+    assert (narrow_low, narrow_high) == pytest.approx((0.8203, 1.0039), abs=1e-3)
+
+
+def test_trim_span_codes_in_either_order():
+    falling = {code: 0.9 * 1.034 ** (pg_trim.MID_CODE - code) for code in range(16)}
+    low, high = pg_trim.trim_span(falling)
+    assert (low, high) == pytest.approx((0.7241, 1.0815), abs=1e-3)
+
+
+def test_trim_span_needs_the_edge_codes():
+    for missing in (1, 2, 8, 13, 14):
+        thresholds = geometric_thresholds()
+        thresholds[missing] = None
+        with pytest.raises(MeasureError):
+            pg_trim.trim_span(thresholds)
