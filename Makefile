@@ -4,7 +4,7 @@ LEAVES := rect_stage limiter bias pgood
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test pytest signoff results cpu clean layout layout-png rules
+.PHONY: all netlists test pytest signoff results cpu clean layout layout-png rules extracted
 .SECONDARY:
 
 all: netlists
@@ -34,7 +34,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists extracted
 	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # LAYOUT
@@ -48,6 +48,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/magic.log 2>&1 < /dev/null
 	@test -s build/core.gds || { tail -20 build/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/rhigh_layers.py build/core.gds
+
+# Magic's extraction of the core, and the same with parallel fingers merged for simulation
+extracted: netlists layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_sim.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/picture.py build/core.gds doc/core_layout.png
