@@ -34,13 +34,16 @@ def test_taps_step_geometrically_and_centre_code_8():
     assert module.DEFAULTS["vt_nom"] / ratios[15] > 0.9 ** 2 / 0.75
 
 
-def test_reference_good_mirrors_the_threshold_diode():
-    sheet = (ROOT / "xschem" / "pgood.sch").read_text()
-    mirror = [line for line in sheet.splitlines() if "name=MG " in line]
-    assert len(mirror) == 1
-    index = sheet.splitlines().index(mirror[0])
-    labels = sheet.splitlines()[index + 1:index + 5]
-    assert any("lab=VD}" in line for line in labels) and any("lab=ICMP}" in line for line in labels)
+def test_reference_good_mirrors_the_threshold_diode_from_the_tap():
+    lines = (ROOT / "xschem" / "pgood.sch").read_text().splitlines()
+
+    def labels(name):
+        index = next(i for i, line in enumerate(lines) if f"name={name} " in line)
+        return " ".join(lines[index + 1:index + 5])
+
+    assert "lab=VG}" in labels("MG") and "lab=ICMP}" in labels("MG")
+    assert "lab=VG}" in labels("RTG") and "lab=VD}" in labels("RTG")
+    assert "lab=VD}" in labels("MT")
 
 
 def test_startup_fault_patch_opens_the_start_up_branch(tmp_path):

@@ -58,12 +58,12 @@ C {lab_pin.sym} 20 590 0 1 {name=l28 lab=VRAIL}
 C {lab_pin.sym} -20 620 0 0 {name=l29 lab=PB}
 C {lab_pin.sym} 20 620 0 1 {name=l30 lab=VRAIL}
 T {1x copy into the pgood threshold branch} 90 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 620 0 0 {name=MPC l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 620 0 0 {name=MPC l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 650 0 1 {name=l31 lab=ICMP}
 C {lab_pin.sym} 1020 590 0 1 {name=l32 lab=VRAIL}
 C {lab_pin.sym} 980 620 0 0 {name=l33 lab=PB}
 C {lab_pin.sym} 1020 620 0 1 {name=l34 lab=VRAIL}
-T {one unit, 1/2 copy for reference good} 1090 600 0 0 0.25 0.25 {}
+T {half a unit, 1/4 copy for reference good} 1090 600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 620 0 0 {name=MNL l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 590 0 1 {name=l35 lab=ILIM}
 C {lab_pin.sym} 2020 650 0 1 {name=l36 lab=VSS}

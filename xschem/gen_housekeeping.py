@@ -15,14 +15,16 @@ RHIGH_BEND_UM = 0.677
 DEFAULTS = {
     "rb_ohm": 1.988e6,   # beta-multiplier resistor
     "rb_bends": 9,
-    "rt_ohm": 7.55e6,    # threshold resistor
+    "rt_ohm": 7.70e6,    # threshold resistor, V_T 1.2% over vt_nom centres the corners in the code range
     "rt_bends": 39,
+    "good_tap": 0.4,     # share of R_T between the reference-good tap and VD
     "rdiv_ohm": 30e6,    # divider total, rising state
-    "vt_nom": 0.3581,    # V_T at tt and 27 C, places the taps
+    "vt_nom": 0.3581,    # places the taps, also of the limiter
     "hyst": 0.0889,      # R_H over the divider total
     "step": 1.034,       # tap ratio per trim code
     "vmid": 0.90,        # rising threshold wanted at code 8
-    "good_w": 2.5,       # MG width, against 4 um of MT
+    "good_w": 0.4,       # MG, against two 2/4 units of MT
+    "good_l": 18,
 }
 
 
@@ -139,7 +141,7 @@ def bias(p):
 
     g.section("OUTPUTS")
     pm("MPT", "ITHR", "PB", "VRAIL", "VRAIL", 4, 4, 2, "1x copy into the pgood threshold branch")
-    pm("MPC", "ICMP", "PB", "VRAIL", "VRAIL", 2, 4, 1, "one unit, 1/2 copy for reference good")
+    pm("MPC", "ICMP", "PB", "VRAIL", "VRAIL", 1, 4, 1, "half a unit, 1/4 copy for reference good")
     n("MNL", "ILIM", "NG", "VSS", "VSS", 2, 8, 4,
       "1x copy, no cascode so that the pin works down to 0.15 V")
 
@@ -160,8 +162,12 @@ def pgood(p):
     n, pm = placers(sh, g)
 
     g.section("THRESHOLD")
-    sh.res(*g.next(), "RT", "ITHR", "VD", p["rt_ohm"], p["rt_bends"],
+    below = p["good_tap"] * p["rt_ohm"]
+    lower_bends = round(p["good_tap"] * (p["rt_bends"] + 1)) - 1
+    sh.res(*g.next(), "RT", "ITHR", "VG", p["rt_ohm"] - below, p["rt_bends"] - lower_bends - 1,
            "R_T/R_B sets the PTAT part against the V_GS drift of MT")
+    sh.res(*g.next(), "RTG", "VG", "VD", below, lower_bends,
+           f"lower {100 * p['good_tap']:.0f}% of R_T, taps the reference-good gate")
     n("MT", "VD", "VD", "VSS", "VSS", 4, 4, 2, "2 units of 2/4, wide units for a smaller process spread")
 
     g.section("DIVIDER")
@@ -206,11 +212,10 @@ def pgood(p):
     n("MNS", "O2", "VD", "VSS", "VSS", 1, 4, 1, "half the tail, so the second stage adds no offset")
 
     g.section("REFERENCE GOOD")
-    ratio = p["good_w"] / 4
-    n("MG", "ICMP", "VD", "VSS", "VSS", p["good_w"], 4, 1,
-      f"{ratio:.3g} of the MT current against I_ref/2 on ICMP, so GOOD rises once MT carries "
-      f"{0.5 / ratio:.2g} of I_ref. V_T is then within about 10% of its final value, because it "
-      "lags I_ref while the V_T load charges from I_ref alone")
+    n("MG", "ICMP", "VG", "VSS", "VSS", p["good_w"], p["good_l"], 1,
+      "copy of the MT current raised by exp(I R_TG / n V_t), because its gate sits on the tap. "
+      "I R_T / n V_t is set by R_T/R_B and ln 8, so it passes the I_ref/4 on ICMP at a fixed "
+      "fraction of the final I_ref. A plain mirror of MT would pass while I_ref still rises with the rail")
     pm("MHL", "ICMP", "VRAIL", "VRAIL", "VRAIL", 10, 0.5, 1,
        "off device, its leakage beats the MG leakage while the bias is off")
     sh.cap(*g.next(), "CH", "VRAIL", "ICMP", 4, "24 fF, keeps ICMP with the rail on a fast ramp")
