@@ -53,7 +53,7 @@ def test_taps_follow_the_trim_law():
     found = resistances((ROOT / "xschem" / "limiter.sch").read_text())
     vt_nom = generator.DEFAULTS["vt_nom"]
     for code in (0, 8, 15):
-        wanted = vt_nom / 1.20 * 1.034 ** (8 - code)
+        wanted = vt_nom / 1.17 * 1.034 ** (8 - code)
         assert tap_ratio(found, code) == pytest.approx(wanted, rel=1e-3), code
     # a higher code must give a smaller tap and so a higher knee
     assert tap_ratio(found, 9) < tap_ratio(found, 8)

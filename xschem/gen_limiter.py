@@ -16,13 +16,19 @@ DEFAULTS = {
     "rdiv_ohm": 26e6,    # divider total, 38 nA at 1 V
     "vt_nom": HOUSEKEEPING["vt_nom"],
     "step": 1.034,       # tap ratio per trim code
-    "vknee": 1.20,       # knee wanted at the code that centres PG
+    "vknee": 1.17,       # tap target at the code that centres PG; the 1 uA knee lands about 30 mV higher
     "segment_um": 60,    # rhigh segment length between bends
     "bias_fingers": 32,  # ILIM diode fingers against one tail finger
-    "boost_fingers": 8,  # adaptive mirror gain
-    "cc_side_um": 26,
+    "tail_l": 2,
     "pair_w": 2,
-    "pair_l": 16,
+    "pair_l": 4,
+    "replica_l": 2,
+    "boost_fingers": 4,  # adaptive mirror gain
+    "boost_l": 1,
+    "clamp_w": 16,
+    "clamp_l": 1,
+    "clamp_fingers": 4,
+    "cc_side_um": 50,
 }
 
 
@@ -57,8 +63,9 @@ def limiter(p):
     bias = p["bias_fingers"]
     pm("MPB", "ILIM", "ILIM", "VRAIL", "VRAIL", bias, 4, bias,
        f"{bias} units of 1/4, sources I_ref into the reference's sink")
-    pm("MPT", "CS", "ILIM", "VRAIL", "VRAIL", 1, 8, 1,
-       f"one unit at twice the length, I_ref/{2 * bias} keeps the pair's gm low for the 10 nF margin")
+    tail = p["tail_l"]
+    pm("MPT", "CS", "ILIM", "VRAIL", "VRAIL", 1, tail, 1,
+       f"1/{tail:g}, quiescent tail of I_ref/{bias * tail // 4}; CC keeps the 10 nF margin at this gm")
     pm("MEB", "ILIM", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the tail off until reference good")
     pm("MEZ", "Z", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the adaptive tail off until reference good")
 
@@ -74,18 +81,19 @@ def limiter(p):
 
     g.section("ADAPTIVE TAIL")
     boost = p["boost_fingers"]
-    n("MN4", "Y", "Y", "VSS", "VSS", 0.5, 8, 1, "takes the excess of M3 once the rail is above the knee")
-    n("MN5", "Z", "Y", "VSS", "VSS", 0.5, 8, 1, "copies MN4, narrow because MPA multiplies its leakage")
-    pm("MPZ", "Z", "Z", "VRAIL", "VRAIL", 1, 4, 1, "one MPT unit")
-    pm("MPA", "CS", "Z", "VRAIL", "VRAIL", boost, 4, boost,
-       f"{boost} units, the tail runs away beyond about 15 mV of error")
+    n("MN4", "Y", "Y", "VSS", "VSS", 0.5, p["replica_l"], 1, "takes the excess of M3 once the rail is above the knee")
+    n("MN5", "Z", "Y", "VSS", "VSS", 0.5, p["replica_l"], 1,
+      "copies MN4, narrow because MPA multiplies its leakage, short so that Y charges in microseconds")
+    pm("MPZ", "Z", "Z", "VRAIL", "VRAIL", 1, p["boost_l"], 1, "one MPA unit, short for a small Z capacitance")
+    pm("MPA", "CS", "Z", "VRAIL", "VRAIL", boost, p["boost_l"], boost,
+       f"{boost} units, the tail grows with the error")
 
     g.section("CLAMP")
-    n("MC", "VRAIL", "G", "VSS", "VSS", 8, 4, 2,
-      "80 uA at 1.3 V with G at 0.7 V at slow_cold, 30 nA off at fast_hot, L for gate capacitance")
+    n("MC", "VRAIL", "G", "VSS", "VSS", p["clamp_w"], p["clamp_l"], p["clamp_fingers"],
+      "short and wide, so that CC alone takes 55 uA below 1.3 V from a 1.0 V start at slow_cold")
     side = p["cc_side_um"]
     sh.cap(*g.next(), "CC", "VRAIL", "G", side,
-           f"{1.5 * side * side / 1000:.2f} pF, about one and a half clamp gates, zero of the loop")
+           f"{1.5 * side * side / 1000:.2f} pF, over 20 clamp gates, zero of the loop and fast rises to G")
 
     g.section("DIVIDER")
     rtot = p["rdiv_ohm"]

@@ -21,12 +21,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VRAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ILIM}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VRAIL}
 T {32 units of 1/4, sources I_ref into the reference's sink} 90 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPT l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPT l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l5 lab=CS}
 C {lab_pin.sym} 1020 -30 0 1 {name=l6 lab=VRAIL}
 C {lab_pin.sym} 980 0 0 0 {name=l7 lab=ILIM}
 C {lab_pin.sym} 1020 0 0 1 {name=l8 lab=VRAIL}
-T {one unit at twice the length, I_ref/64 keeps the pair's gm low for the 10 nF margin} 1090 -20 0 0 0.25 0.25 {}
+T {1/2, quiescent tail of I_ref/16; CC keeps the 10 nF margin at this gm} 1090 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MEB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l9 lab=ILIM}
 C {lab_pin.sym} 2020 -30 0 1 {name=l10 lab=VRAIL}
@@ -40,19 +40,19 @@ C {lab_pin.sym} 2980 0 0 0 {name=l15 lab=EN}
 C {lab_pin.sym} 3020 0 0 1 {name=l16 lab=VRAIL}
 T {holds the adaptive tail off until reference good} 3090 -20 0 0 0.25 0.25 {}
 T {INPUT PAIR} -100 470 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=M1 l=16u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 620 0 0 {name=M1 l=4u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 1 {name=l17 lab=N1}
 C {lab_pin.sym} 20 590 0 1 {name=l18 lab=CS}
 C {lab_pin.sym} -20 620 0 0 {name=l19 lab=VP}
 C {lab_pin.sym} 20 620 0 1 {name=l20 lab=VRAIL}
-T {tap side, two units of 2/16 against M2 and M3} 90 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 620 0 0 {name=M2 l=16u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tap side, two units of 2/4 against M2 and M3} 90 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 620 0 0 {name=M2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 650 0 1 {name=l21 lab=G}
 C {lab_pin.sym} 1020 590 0 1 {name=l22 lab=CS}
 C {lab_pin.sym} 980 620 0 0 {name=l23 lab=VT}
 C {lab_pin.sym} 1020 620 0 1 {name=l24 lab=VRAIL}
 T {one unit, drives the clamp gate; body at the rail lifts CS and so the swing of G} 1090 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 620 0 0 {name=M3 l=16u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 620 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 650 0 1 {name=l25 lab=Y}
 C {lab_pin.sym} 2020 590 0 1 {name=l26 lab=CS}
 C {lab_pin.sym} 1980 620 0 0 {name=l27 lab=VT}
@@ -77,107 +77,107 @@ C {lab_pin.sym} 980 840 0 0 {name=l39 lab=N1}
 C {lab_pin.sym} 1020 840 0 1 {name=l40 lab=VSS}
 T {one unit, Y takes M3 less half of M1} 1090 820 0 0 0.25 0.25 {}
 T {ADAPTIVE TAIL} -100 1090 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MN4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=MN4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1210 0 1 {name=l41 lab=Y}
 C {lab_pin.sym} 20 1270 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} -20 1240 0 0 {name=l43 lab=Y}
 C {lab_pin.sym} 20 1240 0 1 {name=l44 lab=VSS}
 T {takes the excess of M3 once the rail is above the knee} 90 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1240 0 0 {name=MN5 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1240 0 0 {name=MN5 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1210 0 1 {name=l45 lab=Z}
 C {lab_pin.sym} 1020 1270 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 980 1240 0 0 {name=l47 lab=Y}
 C {lab_pin.sym} 1020 1240 0 1 {name=l48 lab=VSS}
-T {copies MN4, narrow because MPA multiplies its leakage} 1090 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1240 0 0 {name=MPZ l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copies MN4, narrow because MPA multiplies its leakage, short so that Y charges in microseconds} 1090 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1240 0 0 {name=MPZ l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1270 0 1 {name=l49 lab=Z}
 C {lab_pin.sym} 2020 1210 0 1 {name=l50 lab=VRAIL}
 C {lab_pin.sym} 1980 1240 0 0 {name=l51 lab=Z}
 C {lab_pin.sym} 2020 1240 0 1 {name=l52 lab=VRAIL}
-T {one MPT unit} 2090 1220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1240 0 0 {name=MPA l=4u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one MPA unit, short for a small Z capacitance} 2090 1220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1240 0 0 {name=MPA l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 1270 0 1 {name=l53 lab=CS}
 C {lab_pin.sym} 3020 1210 0 1 {name=l54 lab=VRAIL}
 C {lab_pin.sym} 2980 1240 0 0 {name=l55 lab=Z}
 C {lab_pin.sym} 3020 1240 0 1 {name=l56 lab=VRAIL}
-T {8 units, the tail runs away beyond about 15 mV of error} 3090 1220 0 0 0.25 0.25 {}
+T {4 units, the tail grows with the error} 3090 1220 0 0 0.25 0.25 {}
 T {CLAMP} -100 1710 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1860 0 0 {name=MC l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1860 0 0 {name=MC l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 1 {name=l57 lab=VRAIL}
 C {lab_pin.sym} 20 1890 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} -20 1860 0 0 {name=l59 lab=G}
 C {lab_pin.sym} 20 1860 0 1 {name=l60 lab=VSS}
-T {80 uA at 1.3 V with G at 0.7 V at slow_cold, 30 nA off at fast_hot, L for gate capacitance} 90 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1860 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {short and wide, so that CC alone takes 55 uA below 1.3 V from a 1.0 V start at slow_cold} 90 1840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1860 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1830 0 0 {name=l61 lab=VRAIL}
 C {lab_pin.sym} 1000 1890 0 0 {name=l62 lab=G}
-T {1.01 pF, about one and a half clamp gates, zero of the loop} 1040 1840 0 0 0.25 0.25 {}
+T {3.75 pF, over 20 clamp gates, zero of the loop and fast rises to G} 1040 1840 0 0 0.25 0.25 {}
 T {DIVIDER} -100 2110 0 0 0.5 0.5 {}
-C {sg13g2_pr/rhigh.sym} 0 2260 0 0 {name=RTOP w=0.5e-6 l=59.062e-6 model=rhigh body=VSS spiceprefix=X b=81 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2260 0 0 {name=RTOP w=0.5e-6 l=59.552e-6 model=rhigh body=VSS spiceprefix=X b=79 m=1}
 C {lab_pin.sym} 0 2230 0 0 {name=l63 lab=VRAIL}
 C {lab_pin.sym} 0 2290 0 0 {name=l64 lab=T0}
 T {fills the string to the code 0 tap} 40 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2260 0 0 {name=RS1 w=0.5e-6 l=51.086e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2260 0 0 {name=RS1 w=0.5e-6 l=52.405e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 2230 0 0 {name=l65 lab=T0}
 C {lab_pin.sym} 1000 2290 0 0 {name=l66 lab=T1}
 T {one trim step, 3.4% of the tap ratio} 1040 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2260 0 0 {name=RS2 w=0.5e-6 l=49.393e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2260 0 0 {name=RS2 w=0.5e-6 l=50.670e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 2000 2230 0 0 {name=l67 lab=T1}
 C {lab_pin.sym} 2000 2290 0 0 {name=l68 lab=T2}
 T {one trim step, 3.4% of the tap ratio} 2040 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2260 0 0 {name=RS3 w=0.5e-6 l=47.756e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2260 0 0 {name=RS3 w=0.5e-6 l=48.991e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 3000 2230 0 0 {name=l69 lab=T2}
 C {lab_pin.sym} 3000 2290 0 0 {name=l70 lab=T3}
 T {one trim step, 3.4% of the tap ratio} 3040 2240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 2480 0 0 {name=RS4 w=0.5e-6 l=46.173e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2480 0 0 {name=RS4 w=0.5e-6 l=47.367e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 0 2450 0 0 {name=l71 lab=T3}
 C {lab_pin.sym} 0 2510 0 0 {name=l72 lab=T4}
 T {one trim step, 3.4% of the tap ratio} 40 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2480 0 0 {name=RS5 w=0.5e-6 l=44.643e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2480 0 0 {name=RS5 w=0.5e-6 l=45.797e-6 model=rhigh body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 1000 2450 0 0 {name=l73 lab=T4}
 C {lab_pin.sym} 1000 2510 0 0 {name=l74 lab=T5}
 T {one trim step, 3.4% of the tap ratio} 1040 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2480 0 0 {name=RS6 w=0.5e-6 l=87.001e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2480 0 0 {name=RS6 w=0.5e-6 l=89.234e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2450 0 0 {name=l75 lab=T5}
 C {lab_pin.sym} 2000 2510 0 0 {name=l76 lab=T6}
 T {one trim step, 3.4% of the tap ratio} 2040 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2480 0 0 {name=RS7 w=0.5e-6 l=84.137e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2480 0 0 {name=RS7 w=0.5e-6 l=86.297e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 2450 0 0 {name=l77 lab=T6}
 C {lab_pin.sym} 3000 2510 0 0 {name=l78 lab=T7}
 T {one trim step, 3.4% of the tap ratio} 3040 2460 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 2700 0 0 {name=RS8 w=0.5e-6 l=81.367e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2700 0 0 {name=RS8 w=0.5e-6 l=83.456e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2670 0 0 {name=l79 lab=T7}
 C {lab_pin.sym} 0 2730 0 0 {name=l80 lab=T8}
 T {one trim step, 3.4% of the tap ratio} 40 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2700 0 0 {name=RS9 w=0.5e-6 l=78.689e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2700 0 0 {name=RS9 w=0.5e-6 l=80.709e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2670 0 0 {name=l81 lab=T8}
 C {lab_pin.sym} 1000 2730 0 0 {name=l82 lab=T9}
 T {one trim step, 3.4% of the tap ratio} 1040 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2700 0 0 {name=RS10 w=0.5e-6 l=76.098e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2700 0 0 {name=RS10 w=0.5e-6 l=78.052e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2670 0 0 {name=l83 lab=T9}
 C {lab_pin.sym} 2000 2730 0 0 {name=l84 lab=T10}
 T {one trim step, 3.4% of the tap ratio} 2040 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2700 0 0 {name=RS11 w=0.5e-6 l=73.593e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2700 0 0 {name=RS11 w=0.5e-6 l=75.482e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 2670 0 0 {name=l85 lab=T10}
 C {lab_pin.sym} 3000 2730 0 0 {name=l86 lab=T11}
 T {one trim step, 3.4% of the tap ratio} 3040 2680 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 2920 0 0 {name=RS12 w=0.5e-6 l=71.170e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 2920 0 0 {name=RS12 w=0.5e-6 l=72.997e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2890 0 0 {name=l87 lab=T11}
 C {lab_pin.sym} 0 2950 0 0 {name=l88 lab=T12}
 T {one trim step, 3.4% of the tap ratio} 40 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1000 2920 0 0 {name=RS13 w=0.5e-6 l=68.827e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1000 2920 0 0 {name=RS13 w=0.5e-6 l=70.594e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 2890 0 0 {name=l89 lab=T12}
 C {lab_pin.sym} 1000 2950 0 0 {name=l90 lab=T13}
 T {one trim step, 3.4% of the tap ratio} 1040 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 2000 2920 0 0 {name=RS14 w=0.5e-6 l=66.561e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2000 2920 0 0 {name=RS14 w=0.5e-6 l=68.270e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 2890 0 0 {name=l91 lab=T13}
 C {lab_pin.sym} 2000 2950 0 0 {name=l92 lab=T14}
 T {one trim step, 3.4% of the tap ratio} 2040 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 3000 2920 0 0 {name=RS15 w=0.5e-6 l=64.369e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3000 2920 0 0 {name=RS15 w=0.5e-6 l=66.022e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 2890 0 0 {name=l93 lab=T14}
 C {lab_pin.sym} 3000 2950 0 0 {name=l94 lab=T15}
 T {one trim step, 3.4% of the tap ratio} 3040 2900 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 3140 0 0 {name=RBOT w=0.5e-6 l=58.589e-6 model=rhigh body=VSS spiceprefix=X b=31 m=1}
+C {sg13g2_pr/rhigh.sym} 0 3140 0 0 {name=RBOT w=0.5e-6 l=60.108e-6 model=rhigh body=VSS spiceprefix=X b=31 m=1}
 C {lab_pin.sym} 0 3110 0 0 {name=l95 lab=T15}
 C {lab_pin.sym} 0 3170 0 0 {name=l96 lab=VSS}
 T {bottom of the string, sets the code 15 tap} 40 3120 0 0 0.25 0.25 {}
