@@ -17,29 +17,71 @@ TARGETS = (5e-6, 50e-6, None)  # clamp current; None leaves the feed at its open
 FEED_V = 8.7
 FEED_OHM = 137e3
 
-CLAMP = re.compile(r"^(XMC\s+\S+\s+)G(\s.*)$", re.IGNORECASE)
-CLAMP_CURRENT = "@n.xcore.xlim.xmc.nsg13_lv_nmos[ids]"
+CLAMP = re.compile(r"^(XMC\s+)VRAIL(\s+)G(\s.*)$", re.IGNORECASE)
+
+
+class Probe:
+    """Names of the loop break in the probed netlist, as the decks see them from the top."""
+
+    def __init__(self, flat):
+        if flat:
+            inner, element = "xcore.xlim_", "xcore."
+        else:
+            inner, element = "xcore.xlim.", "xcore.xlim."
+        self.gate = f"{inner}g"
+        self.clamp_gate = f"{inner}gc"
+        self.voltage = f"v.{element}vtian"
+        self.current = f"i.{element}itian"
+        self.sense = f"v.{element}vclamp"
+        self.clamp = f"i({self.sense})"
+        self.raw_clamp = f"i({self.sense})"
 
 
 def probed_netlist(text):
-    """The cells with a Tian probe between the limiter's amplifier output G and the clamp gate GC."""
+    """The cells with a Tian probe between the limiter's amplifier output and the clamp gate,
+    and a sense source in the clamp's drain, with the netlist's Probe names.
+
+    On the schematic the clamp is XMC in the limiter, with its gate on G. An extraction is one
+    flat core where the clamp is every NMOS from VRAIL with its gate on xlim_g.
+    """
+    flat = ngspice.core_is_flat(text)
+    cell = "core" if flat else "limiter"
     lines = text.splitlines()
     inside = False
     hits = []
+    ends = None
     for number, line in enumerate(lines):
         words = line.split()
         if words[:2] and words[0].lower() == ".subckt":
-            inside = words[1].lower() == "limiter"
+            inside = words[1].lower() == cell
         elif inside and words[:1] and words[0].lower() == ".ends":
             ends = number
             inside = False
-        elif inside and CLAMP.match(line):
+        elif inside and flat and is_flat_clamp(words):
             hits.append(number)
-    if len(hits) != 1:
-        raise ngspice.SimulationError(f"the limiter holds {len(hits)} clamp lines driven from G, expected one")
-    lines[hits[0]] = CLAMP.sub(r"\1GC\2", lines[hits[0]])
-    lines[ends:ends] = ["vtian GC G dc 0 ac 0", "itian 0 G dc 0 ac 0"]
-    return "\n".join(lines) + "\n"
+        elif inside and not flat and CLAMP.match(line):
+            hits.append(number)
+    if not hits or (not flat and len(hits) != 1):
+        raise ngspice.SimulationError(f"the {cell} holds {len(hits)} clamp lines driven from its gate net")
+    if flat:
+        for number in hits:
+            words = lines[number].split()
+            words[1:4] = ["xlim_cd" if net.lower() == "vrail" else net for net in words[1:4]]
+            words[2] = "xlim_gc"
+            lines[number] = " ".join(words)
+        probe = ["vtian xlim_gc xlim_g dc 0 ac 0", "itian 0 xlim_g dc 0 ac 0", "vclamp VRAIL xlim_cd dc 0"]
+    else:
+        lines[hits[0]] = CLAMP.sub(r"\1CD\2GC\3", lines[hits[0]])
+        probe = ["vtian GC G dc 0 ac 0", "itian 0 G dc 0 ac 0", "vclamp VRAIL CD dc 0"]
+    lines[ends:ends] = probe
+    return "\n".join(lines) + "\n", Probe(flat)
+
+
+def is_flat_clamp(words):
+    if len(words) < 6 or words[0][:1].lower() != "x" or words[5].lower() != "sg13_lv_nmos":
+        return False
+    drain, gate, source = (net.lower() for net in words[1:4])
+    return gate == "xlim_g" and "vrail" in (drain, source) and "vss" in (drain, source)
 
 
 def target_name(target):
@@ -66,7 +108,7 @@ def circuit(netlist, code):
     ]
 
 
-def search_deck(netlist, code):
+def search_deck(netlist, code, probe):
     """One sweep of the feed up from a 1.0 V rail, written out whole.
 
     An operating point solved cold at a high feed can land with the reference stopped, and at
@@ -76,7 +118,7 @@ def search_deck(netlist, code):
     lines = ["limiter loop, feed sweep for the clamp currents"] + circuit(netlist, code)
     lines += [
         f"vfeed feed 0 {FEED_V}",
-        f".save all {CLAMP_CURRENT}",
+        ".save all",
         "",
         "* stage latches start resolved, as in clamp_iv",
         ".nodeset v(xcore.xrect.xstage1.a)=0 v(xcore.xrect.xstage1.b)=0.333 v(xcore.xrect.v1)=0.333",
@@ -139,17 +181,17 @@ def pick_point(clamp, target):
     return int(reached[0])
 
 
-def ac_deck(netlist, code, target, level, state):
+def ac_deck(netlist, code, target, level, state, probe):
     name = target_name(target)
     lines = [f"limiter loop broken at the clamp gate, clamp at {name}"] + circuit(netlist, code)
     lines += [f"vfeed feed 0 {level:.9g}", ""]
     lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(state.items())]
     lines += [
         "",
-        f".save v(xcore.xlim.g) v(xcore.xlim.gc) i(v.xcore.xlim.vtian) v(vrail) {CLAMP_CURRENT}",
+        f".save v({probe.gate}) v({probe.clamp_gate}) i({probe.voltage}) v(vrail) {probe.clamp}",
         ".control",
         "op",
-        f"let clamp = {CLAMP_CURRENT}",
+        f"let clamp = {probe.clamp}",
         "let rail = v(vrail)",
         f'echo "# {name}: clamp $&clamp A at a rail of $&rail V"',
         'echo "op_clamp = $&clamp"',
@@ -159,15 +201,15 @@ def ac_deck(netlist, code, target, level, state):
         lines.append(f"alter cstore = {store}")
         for injected, voltage, current in (("v", 1, 0), ("i", 0, 1)):
             lines += [
-                f"alter @v.xcore.xlim.vtian[acmag] = {voltage}",
-                f"alter @i.xcore.xlim.itian[acmag] = {current}",
+                f"alter @{probe.voltage}[acmag] = {voltage}",
+                f"alter @{probe.current}[acmag] = {current}",
                 "ac dec 40 1 1g",
-                "let gr = real(v(xcore.xlim.g))",
-                "let gi = imag(v(xcore.xlim.g))",
-                "let cr = real(v(xcore.xlim.gc))",
-                "let ci = imag(v(xcore.xlim.gc))",
-                "let br = real(i(v.xcore.xlim.vtian))",
-                "let bi = imag(i(v.xcore.xlim.vtian))",
+                f"let gr = real(v({probe.gate}))",
+                f"let gi = imag(v({probe.gate}))",
+                f"let cr = real(v({probe.clamp_gate}))",
+                f"let ci = imag(v({probe.clamp_gate}))",
+                f"let br = real(i({probe.voltage}))",
+                f"let bi = imag(i({probe.voltage}))",
                 f"wrdata {case_name(store, target)}_{injected}.dat gr gi cr ci br bi",
                 "destroy all",
             ]
@@ -236,21 +278,22 @@ def main(argv=None):
         if not netlist_path or not Path(netlist_path).is_file() or not os.environ.get("SIGNOFF_HEADER"):
             raise ngspice.SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
         probed = (folder / "probed_cells.spice").resolve()
-        probed.write_text(probed_netlist(Path(netlist_path).read_text()))
+        text, probe = probed_netlist(Path(netlist_path).read_text())
+        probed.write_text(text)
 
         code = coded.search_code(folder)
-        ngspice.run(search_deck(probed, code), folder, "search", transient_op_ok=True)
+        ngspice.run(search_deck(probed, code, probe), folder, "search", transient_op_ok=True)
         names, kinds, data = read_raw(folder / "sweep.raw")
-        for wanted in ("v(feed)", f"i({CLAMP_CURRENT})"):
+        for wanted in ("v(feed)", probe.raw_clamp):
             if wanted not in names:
                 raise ngspice.SimulationError(f"the sweep holds no {wanted}")
         feed = data[:, names.index("v(feed)")]
-        clamp = data[:, names.index(f"i({CLAMP_CURRENT})")]
+        clamp = data[:, names.index(probe.raw_clamp)]
         for target in TARGETS:
             name = target_name(target)
             index = pick_point(clamp, target)
             state = state_at(names, kinds, data[index])
-            log = ngspice.run(ac_deck(probed, code, target, feed[index], state), folder, f"ac_{name}")
+            log = ngspice.run(ac_deck(probed, code, target, feed[index], state, probe), folder, f"ac_{name}")
             solved = ngspice.figures(log).get("op_clamp")
             if solved is None or not 0.8 * clamp[index] <= solved <= 1.25 * clamp[index]:
                 raise MeasureError(f"the {name} operating point left the swept state "

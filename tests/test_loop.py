@@ -60,7 +60,11 @@ def test_missing_and_garbled_runs_fail(tmp_path):
         loop.read_injection(garbled)
 
 
-CELLS = """.subckt limiter VRAIL ILIM VSS VT EN TRIM0 TRIM1 TRIM2 TRIM3
+CELLS = """.subckt core RFP RFN VRAIL VT ILIM EN TRIM0 TRIM1 TRIM2 TRIM3 VSS
+xrect RFP RFN VRAIL VSS rectifier
+xlim VRAIL ILIM VSS VT EN TRIM0 TRIM1 TRIM2 TRIM3 limiter
+.ends core
+.subckt limiter VRAIL ILIM VSS VT EN TRIM0 TRIM1 TRIM2 TRIM3
 XM2 G VT CS VRAIL sg13_lv_pmos w=2u l=4u ng=1 m=1
 XMC VRAIL G VSS VSS sg13_lv_nmos w=16u l=1u ng=4 m=1
 .ends
@@ -69,15 +73,38 @@ XMC A G 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 .ends
 """
 
+FLAT = """.subckt core RFP RFN VRAIL VT ILIM EN TRIM0 TRIM1 TRIM2 TRIM3 VSS
+X4 xrect_xstage1_b xrect_xstage1_a xrect_v1 xrect_v1 sg13_lv_pmos w=2u l=0.13u ng=1 m=6
+X7 VRAIL xlim_g VSS VSS sg13_lv_nmos w=4u l=1u ng=1 m=4 ad=1p as=1p pd=1u ps=1u
+X9 xlim_y xlim_g VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 m=1 ad=1p as=1p pd=1u ps=1u
+C1 VRAIL xlim_g 3.75e-12
+.ends
+"""
+
 
 def test_probe_breaks_only_the_limiter_clamp_gate():
-    text = loop.probed_netlist(CELLS)
-    assert "XMC VRAIL GC VSS VSS sg13_lv_nmos" in text
+    text, probe = loop.probed_netlist(CELLS)
+    assert "XMC CD GC VSS VSS sg13_lv_nmos" in text
     assert "XMC A G 0 0" in text
     assert "XM2 G VT CS" in text
-    limiter = text.split(".ends")[0]
+    limiter = text.split(".subckt limiter")[1].split(".ends")[0]
     assert "vtian GC G dc 0 ac 0" in limiter
     assert "itian 0 G dc 0 ac 0" in limiter
+    assert "vclamp VRAIL CD dc 0" in limiter
+    assert probe.gate == "xcore.xlim.g" and probe.clamp == "i(v.xcore.xlim.vclamp)"
+
+
+def test_probe_on_the_extracted_core():
+    text, probe = loop.probed_netlist(FLAT)
+    assert "X7 xlim_cd xlim_gc VSS VSS sg13_lv_nmos" in text
+    assert "X9 xlim_y xlim_g VSS VSS" in text
+    assert "C1 VRAIL xlim_g 3.75e-12" in text
+    assert "vtian xlim_gc xlim_g dc 0 ac 0" in text
+    assert "vclamp VRAIL xlim_cd dc 0" in text
+    assert probe.gate == "xcore.xlim_g" and probe.clamp_gate == "xcore.xlim_gc"
+    assert probe.voltage == "v.xcore.vtian" and probe.raw_clamp == "i(v.xcore.vclamp)"
+    with pytest.raises(ngspice.SimulationError):
+        loop.probed_netlist(FLAT.replace("X7 VRAIL xlim_g", "X7 VRAIL xlim_h"))
 
 
 def test_probe_needs_exactly_one_clamp():
