@@ -58,11 +58,14 @@ short and every sample failed. The span is now read from the swept supply, and t
 Limiter with the reference's own mirror
 ---------------------------------------
 
-With an ideal ILIM sink the limiter carries 127 uA at 1.3 V at the ss MOS, bcs resistor crossing.
-With the reference's uncascoded NMOS mirror the ILIM node sits at 0.12 to 0.30 V at the clamp's
-onset and the mirror's current grows with its drain voltage, so the crossing falls to 11 uA.
-The corners are not affected (clamp_iv gives 304 uA at slow_cold). This is open: a cascoded
-ILIM output, or the gain stage's input retuned against the real mirror, is the planned fix.
+With an ideal ILIM sink the stack limiter carried 127 uA at 1.3 V at the ss MOS, bcs resistor
+crossing. With the reference's uncascoded NMOS mirror the ILIM node sat at 0.12 to 0.30 V at
+the clamp's onset and the mirror's current grew with its drain voltage, so the crossing fell to
+11 uA. A knee made of device thresholds cannot sit between 0.95 V and 1.3 V over the
+specification's ranges, so the limiter was replaced by a shunt regulator referred to the
+trimmed V_T (second review, D1). Its clamp_iv over 20 samples at 0 and 70 C gave 467 to
+1415 uA at 1.3 V and knees of 1.130 to 1.226 V at every corner and crossing (schematic,
+commit c2f7d9e).
 
 PG at a rail of tens of millivolts
 ----------------------------------
@@ -88,14 +91,45 @@ longer a listed miss.
 Rail overshoot while charging 100 pF
 ------------------------------------
 
-whole ends its 6 us with the rail at 1.36 V at tt, 1.32 V at slow_cold and 1.30 V at fast_hot
-(the fresh-clone CI run of commit c72b4cf), although the clamp sinks 455 uA at 1.3 V in DC at tt
-and rf_steady holds -10 dBm at 1.27 V or below. From the pre-charge the rail rises about
-0.1 V/us into 100 pF, faster than the limiter's gate can follow on its 30 nA stack current
-through 0.2 to 0.5 pF. The row whole_rail_max now holds the highest rail of that run and is
-open, at 1.362 V at tt, 1.325 V at slow_cold and 1.305 V at fast_hot (fresh-clone CI run of
-commit d91355e). The planned fix is a faster path to the clamp gate (a larger feed-forward capacitor or
-a gate pre-bias), checked again against the loop margin.
+whole ended its 6 us with the rail at 1.36 V at tt, 1.32 V at slow_cold and 1.30 V at fast_hot
+(the fresh-clone CI run of commit d91355e), although the stack limiter sank 455 uA at 1.3 V in
+DC at tt. From the pre-charge the rail rose about 0.1 V/us into 100 pF, faster than the
+limiter's gate could follow on its 30 nA stack current. The shunt regulator's first sizes still
+let limiter_step peak at 1.52 V (100 pF), 1.52 V (1 nF) and 1.37 V (10 nF) at tt. The clamp is
+now 16/1 in four fingers with a 3.75 pF cmim from the rail to its gate, over twenty gate
+capacitances, so that a fast rise reaches the gate almost one to one and the clamp alone holds
+the step. limiter_step then peaked at 1.217 V at tt, 1.272 V at slow_cold and 1.239 V at
+fast_hot, and whole at tt at 1.098 V (schematic, commit c2f7d9e). The wider clamp leaks about
+0.12 uA more at ff and 70 C, which clamp_at_095 and housekeeping_corners show.
+
+Loop operating point with the reference stopped
+-----------------------------------------------
+
+A cold operating point of the loop bench at a high feed sometimes landed with the reference
+stopped, and at ff with wcs passives at 70 C on the rectifier's symmetric latch state. The loop
+bench now sweeps the feed up from a 1.0 V rail, seeds each AC run with the swept state at the
+clamp current it wants, and fails if the solved clamp current leaves that state by more than
+25 %.
+
+Reference mirror enlarged for mismatch
+--------------------------------------
+
+A larger PMOS mirror in the reference halved the threshold mismatch at tt (29.5 mV to 15.3 mV
+sigma at the rail over 20 samples), but it slowed the reference's start. In the 10 us ramp at
+slow_cold I_ref fell from 9 nA to 1.3 nA after the start-up branch let go and reached only
+10.9 nA 20 us after the ramp, with PG already high. The larger comparator alone stopped the
+same ramp on a time step too small. Both went back to their former sizes, and the trim codes
+were centred instead by raising R_T from 7.55 to 7.70 Mohm (commit dd79135).
+
+Reference-good before V_T had settled
+-------------------------------------
+
+Reference-good taken from a mirror of the threshold diode's current against I_ref rose at tt
+with V_T at 0.217 V of its 0.359 V and the rail at 0.656 V (ramp, commit f083347), because I_ref
+itself was still climbing with the rail, so any ratio of the two was met early. MG now has its
+gate on a tap 40 % up R_T and is compared against I_ref/4, so that it turns on at a fixed
+fraction of the final I_ref. ramp then gave reference-good at a rail of 1.108 V at tt, 1.185 V at
+slow_cold and 0.756 V at fast_hot (schematic bias and pgood, commit dd79135).
 
 Nets of the extracted core named as in the schematic
 ----------------------------------------------------

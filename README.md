@@ -3,16 +3,17 @@
 wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
 
 ```
- 50 ohm port   L-match (board)         core (drawn)                       housekeeping
- RFP/RFN ---- series L, shunt C ---- rectifier: 3 x rect_stage --+---- bias ----> pgood ----> PG
-                                     limiter: stack + clamp <-ILIM-+               TRIM[3:0]
-                                                |                  |
+ 50 ohm port   L-match (board)         core (drawn)                         housekeeping
+ RFP/RFN ---- series L, shunt C ---- rectifier: 3 x rect_stage --+------ bias ----> pgood ----> PG
+                                     limiter: divider, amplifier <-ILIM, VT-+     |   TRIM[3:0]
+                                              against V_T, clamp <-EN (reference good)
+                                                |
                                               VRAIL ---- C_store, R_load
 ```
 
 ## Results
 
-Every row of the specification and the project's own rows, as the last whole sign-off run gave them on the schematic, with estimated wire loads. No layout is drawn yet, so no figure is extracted, and the model is not built. The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
+Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist (Source says extracted); bias and pgood are still schematics, and the model is not built. The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
 
 <!-- results start -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
@@ -52,7 +53,7 @@ Every row of the specification and the project's own rows, as the last whole sig
 Figures from the sign-off run of .ci/run on a fresh clone of commit d91355e, 2026-12-25 (signoff run signoff/harvest.toml, 1641 s for the spec check on 8 cores, 1663 s for the whole of CI).
 <!-- results end -->
 
-The -22 dBm stretch row prints no figure at tt and slow_cold (fast_hot gives a 1.17 V rail), because the steady-state search rings there with the rail clamped (doc/failures.rst). The test of that case is kept in tests/test_steady.py as a listed miss (xfail), which does not fail CI.
+@AREA@
 
 ## Set-up and use
 
@@ -75,11 +76,12 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | rectifier | netlist/rectifier.spice | hand-written SPICE, three stages |
 | limiter | xschem/limiter.sch | xschem leaf |
 | core | netlist/core.spice | hand-written SPICE, rectifier and limiter |
+| core layout | layout/core.tcl | Magic Tcl script with the kit's device generators, drawn into build/core.gds |
 | bias | xschem/bias.sch | xschem leaf, typed out by xschem/gen_housekeeping.py |
 | pgood | xschem/pgood.sch | xschem leaf, typed out by xschem/gen_housekeeping.py |
 | harvester | netlist/harvester.spice | hand-written SPICE, the top |
 
-The Makefile netlists the leaves with xschem and joins them into build/cells/, which the sign-off configuration lists as the cells core, bias and pgood. The benches include netlist/harvester.spice above them.
+The Makefile netlists the leaves with xschem and joins them into build/cells/, which the sign-off configurations list as the cells core, bias and pgood. The benches include netlist/harvester.spice above them. `make extracted` draws the core, has signoff extract it (capacitance only), and merges its parallel fingers into instances with m (layout/reduce.py), which the configurations simulate in place of the core's schematic. signoff/core.toml signs off the drawn core alone on Magic's own extraction, and layout/rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS (`make rules`).
 
 ## Ports
 
@@ -95,20 +97,24 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 
 | Bench | Form | What it does |
 |---|---|---|
-| rf_steady | harvest/rf_steady.py | searches source level and pre-charge together until delivered power and the storage capacitor's mean current are each within 1 %, then prints PCE and the rail |
+| rf_steady | harvest/rf_steady.py | searches source level and pre-charge together until delivered power is within 1 % and the rail error that the capacitor's residual current implies is within 1 mV, then prints PCE, the rail and the match's shares |
 | rf_precharge | harvest/rf_steady.py | the -19 dBm search from pre-charges of 0.80 V and 1.10 V |
 | pg_trim | harvest/pg_trim.py | one mismatch sample a run: 16 codes swept at 27 C, the nearest code to 0.90 V kept, rising and falling thresholds at the corner temperature |
 | ramp, ramp_slow | harvest/ramp.py | the rail ramped from 0 to 1.2 V in 10 us, or in 10 ms with holds, at the code that the 27 C search picks |
 | idle | benches/idle.sp | rail current at 1.0 V with no RF, averaged from a transient |
-| clamp_iv | benches/clamp_iv.sp | core rail current against the rail with ILIM from the reference, at trim codes 0 and 15 |
-| loop | benches/loop.sp | limiter loop margin by current injection at 50 uA and 80 uA of feed with 100 pF and 10 nF |
+| clamp_iv | benches/clamp_iv.sp | the 27 C code search and then the rail swept, in one deck and one mismatch draw, at 0 and 70 C: current at 0.95 V and 1.3 V and the 1 uA knee |
+| limiter_step | benches/limiter_step.sp through harvest/coded.py | no RF, the rail fed through the rectifier's output resistance at -10 dBm and stepped up from 1.0 V with 100 pF, 1 nF and 10 nF |
+| loop | harvest/loop.py | limiter loop broken at the clamp gate by a Tian probe, fed through the rectifier's output resistance, clamp at 5 uA, 50 uA and the -10 dBm current, 100 pF and 10 nF |
+| latch_resolve | benches/latch_resolve.sp | time for a stage with no RF to leave its symmetric point from a 10 mV imbalance |
 | startup | benches/startup.sp through harvest/coded.py | -10 dBm available, empty rail, 100 pF and 1 Mohm |
 | whole | benches/whole.sp through harvest/coded.py | -16 dBm available, rail pre-charged to 0.85 V, load enabled by PG |
 
-Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (66.2 nH a side with Q of 30, 77.2 fF across the pins). The L-match was solved once at tt for -16 dBm into 100 kohm, where the rectifier's input is 8.30 kohm in parallel with 0.132 pF.
+Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved at tt for -16 dBm into 100 kohm on the extracted core, whose pins are 8.03 kohm in parallel with 0.189 pF. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), and signoff/core.toml the drawn core alone.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan and the run that covers each finding.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/cpu.rst: the time each bench takes and CI's total.
+- doc/crossings.rst: the crossings of the specification's ranges and their results.
+- doc/core_layout.png: the drawn core, from build/core.gds.
