@@ -7,26 +7,27 @@ load core -silent
 # Finger width, length and fingers, um, as in xschem/limiter.sch. M1 and MN1 are drawn as two
 # single-finger units on either side of M2 and M3.
 set lim(MPB) {1 4 32}
-set lim(MPT) {1 8 1}
+set lim(MPT) {1 2 1}
 set lim(MEN) {0.5 0.5 1}        ;# MEB and MEZ
-set lim(PAIR) {2 16 1}          ;# one unit of M1, M2, M3, MN1, MN2, MN3
-set lim(MN4) {0.5 8 1}          ;# MN4 and MN5
-set lim(MPZ) {1 4 1}
-set lim(MPA) {1 4 8}
-set lim(MC) {4 4 2}
-set lim(CC) 26
+set lim(PAIR) {2 4 1}           ;# one unit of M1, M2, M3
+set lim(MIRROR) {2 16 1}        ;# one unit of MN1, MN2, MN3
+set lim(MN4) {0.5 2 1}          ;# MN4 and MN5
+set lim(MPZ) {1 1 1}
+set lim(MPA) {1 1 4}
+set lim(MC) {4 1 4}
+set lim(CC) 50
 set lim(MTN) {0.3 0.13 1}
 set lim(MTP) {0.6 0.13 1}
 set lim(MX) {0.5 0.13 1}
 
 # rhigh segment length (um) and bends, RS1 to RS15 in order
-set lim(RTOP) {59.062 81}
+set lim(RTOP) {59.552 79}
 set lim(RS) {
-    {51.086 1} {49.393 1} {47.756 1} {46.173 1} {44.643 1}
-    {87.001 0} {84.137 0} {81.367 0} {78.689 0} {76.098 0}
-    {73.593 0} {71.170 0} {68.827 0} {66.561 0} {64.369 0}
+    {52.405 1} {50.670 1} {48.991 1} {47.367 1} {45.797 1}
+    {89.234 0} {86.297 0} {83.456 0} {80.709 0} {78.052 0}
+    {75.482 0} {72.997 0} {70.594 0} {68.270 0} {66.022 0}
 }
-set lim(RBOT) {58.589 31}
+set lim(RBOT) {60.108 31}
 
 # PRIMITIVES
 
@@ -180,9 +181,11 @@ set y_cap 20.5
 set y_rfp [expr {$y_cap + $cap_cell + 3.0}]
 set stage_width [expr {2 * $cap_cell + $cap_gap}]
 
+# Magic's generator stops at 30 um a side unless told otherwise, well under the kit's own
+# bound of 5625 um2 for one MIM (MIM.g), so the bound is passed in.
 proc mim {name x y {size 25.82}} {
     place $x $y
-    magic::gencell sg13g2::cap_cmim $name w $size l $size doports 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax 75 lmax 75 doports 0
 }
 
 # Top plate down to a bus on Metal4, on a 2 um TopMetal1 strap.
@@ -311,9 +314,10 @@ for {set x [expr {$left + 0.5}]} {$x < $right} {set x [expr {$x + 5.0}]} {
 
 # LIMITER
 # Local x from the limiter's left edge. Columns from the left: the amplifier and bias block
-# with RBOT above it, the clamp and adaptive-tail NMOS under CC, then the trim inverters and
-# the pass tree under RS15 to RS1, and RTOP at full height. Tracks on Metal4 run right from
-# the amplifier along the bottom. The array at carries positions from one part to the next.
+# followed by the clamp and adaptive-tail NMOS, with CC over the amplifier and RBOT beside it,
+# then the trim inverters and the pass tree under RS15 to RS1, and RTOP at full height. Tracks
+# on Metal4 run right from the amplifier along the bottom. The array at carries positions from
+# one part to the next.
 
 set rpitch 0.7          ;# rhigh stripe pitch
 set rgap 1.3            ;# poly gap between resistors, wide enough for their own implant blocks
@@ -371,9 +375,11 @@ proc jog {cx y dir} {
 
 proc amplifier {} {
     global lim y_tie at
-    lassign $lim(PAIR) w l
-    set unit [cell_width p 1 $l]
-    set half [expr {[pitch $l] / 2.0}]
+    lassign $lim(PAIR) w lp
+    lassign $lim(MIRROR) w ln
+    set unit [cell_width p 1 [expr {max($lp, $ln)}]]
+    set half_n [expr {[pitch $ln] / 2.0}]
+    set half_p [expr {[pitch $lp] / 2.0}]
     set y_n [expr {1.495 + $w / 2.0}]
     set y_gn [gate_at 1 $w $y_n]
     set y_gp [expr {$y_gn + 1.4}]
@@ -384,15 +390,19 @@ proc amplifier {} {
     set y_vp [expr {$y_gp - 0.7}]
     foreach net {G Y VP Z} k {0 1 2 3} { set at(track_$net) [expr {$y_gn + 0.75 * $k}] }
 
+    # each PMOS unit sits with its drain over the NMOS drain, so one Metal3 line joins them
     set cx {}
+    set cp {}
     foreach role {m1 m2 m3 m1} i {0 1 2 3} {
         set x [expr {0.5 + $unit / 2.0 + $i * ($unit + 1.0)}]
+        set xd [expr {$x + $half_n}]
+        set xp [expr {$xd - $half_p}]
+        set xs [expr {$xp - $half_p}]
         lappend cx $x
-        mos n xlim_n$i 1 $w $l $x $y_n
-        mos p xlim_p$i 1 $w $l $x $y_p
-        set xs [expr {$x - $half}]
-        set xd [expr {$x + $half}]
-        vline m1 $xs $y_tie $dn
+        lappend cp $xp
+        mos n xlim_n$i 1 $w $ln $x $y_n
+        mos p xlim_p$i 1 $w $lp $xp $y_p
+        vline m1 [expr {$x - $half_n}] $y_tie $dn
         vline m1 $xs $dp $y_cs
         square via1 $xs $y_cs 0.3
         stack $xd $dn 1 3
@@ -400,24 +410,25 @@ proc amplifier {} {
         vline m3 $xd $dn $dp 0.2
         square via1 $x $y_gn 0.3
         if {$role eq "m1"} {
-            vline m1 $x $y_gp $y_vp 0.15
-            square via1 $x $y_vp 0.3
+            vline m1 $xp $y_gp $y_vp 0.15
+            square via1 $xp $y_vp 0.3
             square via2 $xd $y_gn 0.4
         } else {
-            square via1 $x $y_gp 0.3
+            square via1 $xp $y_gp 0.3
         }
         set drain($i) $xd
         set source($i) $xs
     }
     lassign $cx c0 c1 c2 c3
+    lassign $cp p0 p1 p2 p3
+    set at(vp) [expr {$p3 - 1.0}]
     hline m2 [expr {$c0 - 0.3}] [expr {$drain(3) + 0.2}] $y_gn
-    hline m2 [expr {$c0 - 0.15}] [expr {$c3 + 3.2}] $y_vp
-    hline m2 [expr {$c1 - 0.15}] [expr {$c2 + 0.15}] $y_gp
-    pin VT m2 [expr {$c1 - 0.15}] [expr {$y_gp - 0.15}] [expr {$c1 + 0.15}] [expr {$y_gp + 0.15}]
+    hline m2 [expr {$p0 - 0.15}] [expr {$p3 + 0.15}] $y_vp
+    hline m2 [expr {$p1 - 0.15}] [expr {$p2 + 0.15}] $y_gp
+    pin VT m2 [expr {$p1 - 0.15}] [expr {$y_gp - 0.15}] [expr {$p1 + 0.15}] [expr {$y_gp + 0.15}]
     hline m2 [expr {$source(0) - 0.15}] [expr {$source(3) + 0.15}] $y_cs
     square via3 $drain(1) $at(track_G) 0.4
     square via3 $drain(2) $at(track_Y) 0.4
-    set at(vp) [expr {$c3 + 3.0}]
     riser $at(vp) $y_vp 2 $at(track_VP) 4
     set at(g) $drain(1)
     set at(y) $drain(2)
@@ -508,7 +519,19 @@ proc amplifier {} {
     riser [lindex $gates(mpt) 0] $y_strap 2 $y_ilim 2
     riser [lindex $drains(meb) 0] $y_dc 2 $y_ilim 2
     riser [lindex $drains(mpt) 0] $y_dc 2 $y_cs 2
-    set at(z) [lindex $drains(mez) 0]
+    hline m2 [lindex $drains(mpt) 0] $source(0) $y_cs
+
+    # Z goes down from the point of its strap farthest from the pair's drain lines
+    set best -1.0
+    set x_mezd [lindex $drains(mez) 0]
+    foreach x [list $x_mpzd [expr {($x_mpzd + $x_mezd) / 2.0}] $x_mezd] {
+        set clear 1e9
+        foreach i {0 1 2 3} { set clear [expr {min($clear, abs($x - $drain($i)))}] }
+        if {$clear > $best} {
+            set best $clear
+            set at(z) $x
+        }
+    }
     riser $at(z) $y_dc 2 $at(track_Z) 4
 
     set at(well_top) [expr {$y_gc + 0.8}]
@@ -518,13 +541,12 @@ proc amplifier {} {
 }
 
 # CLAMP AND ADAPTIVE TAIL NMOS
-# In a row after the amplifier, with the loop capacitor over them: top plate on the rail,
-# bottom plate down to G.
+# In a row after the amplifier. CC covers the amplifier, and RBOT sits above the rest of it
+# and the clamp.
 
 proc clamp {} {
-    global lim y_tie y_vout at
+    global lim y_tie y_vout y_rfp at
     set x [expr {$at(amp_right) + 1.0}]
-    set x0 $x
     foreach key {MN4 MN4 MC} name {mn4 mn5 mc} {
         lassign $lim($key) wd ld nd
         set width [cell_width n $nd $ld]
@@ -549,23 +571,32 @@ proc clamp {} {
             }
             mc {
                 rect m1 [column $c $nd $ld 0.5] [expr {$yg - 0.1}] [column $c $nd $ld [expr {$nd - 0.5}]] [expr {$yg + 0.1}]
-                set x_gate [expr {$c - 1.5}]
+                set x_gate [column $c $nd $ld 0.5]
                 riser $x_gate $yg 1 $at(track_G) 4
-                riser $xd $yd 1 $y_vout 4
+                for {set k 1} {$k <= $nd} {incr k 2} { riser [column $c $nd $ld $k] $yd 1 $y_vout 4 }
                 track $at(g) $x_gate $at(track_G)
             }
         }
         set x [expr {$x + $width + 1.0}]
     }
 
-    set y_cc [expr {$y_vout + 1.7}]
-    mim xlim_cc $x0 $y_cc $lim(CC)
-    set x_g [expr {$x0 + 3.0}]
-    rect m5 [expr {$x_g - 1.0}] [expr {$y_cc - 1.3}] [expr {$x_g + 1.0}] [expr {$y_cc + 0.5}]
-    stack $x_g [expr {$y_cc - 0.8}] 4 5
-    riser $x_g [expr {$y_cc - 0.8}] 4 $at(track_G) 4
-    top_plate_to [expr {$x0 + 10.0}] $y_vout $y_cc
-    set at(clamp_right) [expr {max($x, $x0 + $lim(CC) + 1.2)}]
+    # CC over the amplifier at full height. The bottom plate takes G straight from its track,
+    # and the top plate reaches the rail bus in the gap left of the limiter.
+    set size [expr {$lim(CC) + 1.2}]
+    mim xlim_cc 0 [expr {$y_rfp + 1.0 - $size}] $lim(CC)
+    stack [expr {$at(g) + 3.0}] $at(track_G) 4 5
+    set x_rail -2.5
+    stack $x_rail $y_vout 4 6
+    rect m6 [expr {$x_rail - 0.85}] [expr {$y_vout - 1.0}] 1.5 [expr {$y_vout + 1.0}]
+
+    # RBOT right of CC, above the amplifier's well
+    set at(rbot) [expr {$size + 1.0}]
+    set at(y_rb) [expr {$at(well_top) + 0.6}]
+    lassign $lim(RBOT) segment bends
+    lassign [stripe_plan $segment $bends [expr {$y_rfp + 1.0 - $at(y_rb) - 0.86}]] n length
+    set at(rbot_plan) [list $n $length]
+    set rbot_right [expr {$at(rbot) + ($n - 1) * $::rpitch + 0.5}]
+    set at(clamp_right) [expr {max($x, $rbot_right + 0.5)}]
 }
 
 # DIVIDER AND TAP SELECT
@@ -681,15 +712,13 @@ proc divider {} {
     riser [lindex $inputs 0] $y_link(3) 2 $at(track_VP) 4
     track $at(vp) [lindex $inputs 0] $at(track_VP)
 
-    # RBOT over the amplifier, VSS end down to the substrate tie and T15 end over to its tap
-    set y_rb [expr {$at(well_top) + 0.6}]
-    lassign $lim(RBOT) segment bends
-    lassign [stripe_plan $segment $bends [expr {$y_hi - $y_rb - 0.86}]] n length
-    lassign [stripes xlim_rbot $n $length 0.5 $y_rb] first last
-    riser $first [expr {$y_rb + 0.19}] 2 $y_tie 1
-    set y_t15 [expr {$y_rb + 0.19}]
-    stack $last $y_t15 2 4
-    track $last $tap(15) $y_t15
+    # RBOT, T15 end over to its tap and VSS end down to the substrate tie
+    lassign $at(rbot_plan) n length
+    lassign [stripes xlim_rbot $n $length $at(rbot) $at(y_rb)] first last
+    set y_t15 [expr {$at(y_rb) + 0.19}]
+    riser $last $y_t15 2 $y_tie 1
+    stack $first $y_t15 2 4
+    track $first $tap(15) $y_t15
     riser $tap(15) $y_t15 4 $y_tap 2
 }
 
