@@ -21,8 +21,9 @@ FATAL = [
     re.compile(r"non-existent node", re.IGNORECASE),
 ]
 
-# Inner nets of the core in a deck, from the level above it (xh.xcore.xrect.v1)
-CORE_NET = re.compile(r"\b(xcore)\.((?:x[A-Za-z0-9_]+\.)*[A-Za-z0-9_]+)")
+# Inner nets of the core's schematic blocks in a deck, from the level above (xh.xcore.xrect.v1).
+# Nodes inside the kit's own subcircuits (xcore.x0.dt) keep their dots in an extraction too.
+CORE_NET = re.compile(r"\b(xcore)\.((?:xrect|xlim)(?:\.[A-Za-z0-9_]+)+)")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 

@@ -337,6 +337,7 @@ def test_inner_nets_follow_the_extraction():
     flat = ngspice.localize(deck, True)
     assert flat == ".ic v(xh.xcore.xrect_v1)=0.3 v(xh.xcore.xrect_xstage2_a)=0.4 v(vrail)=0.9\n"
     assert ngspice.localize(deck, False) == deck
+    assert ngspice.localize(".nodeset v(xcore.x0.dt)=0.5\n", True) == ".nodeset v(xcore.x0.dt)=0.5\n"
 
 
 def test_missing_nodeset_net_voids_a_run():
