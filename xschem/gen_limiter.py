@@ -28,7 +28,7 @@ DEFAULTS = {
     "clamp_w": 16,
     "clamp_l": 1,
     "clamp_fingers": 4,
-    "cc_side_um": 50,
+    "cc_side_um": 60,
 }
 
 

@@ -108,10 +108,10 @@ C {lab_pin.sym} 20 1890 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} -20 1860 0 0 {name=l59 lab=G}
 C {lab_pin.sym} 20 1860 0 1 {name=l60 lab=VSS}
 T {short and wide, so that CC alone takes 55 uA below 1.3 V from a 1.0 V start at slow_cold} 90 1840 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 1860 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1860 0 0 {name=CC model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1830 0 0 {name=l61 lab=VRAIL}
 C {lab_pin.sym} 1000 1890 0 0 {name=l62 lab=G}
-T {3.75 pF, over 20 clamp gates, zero of the loop and fast rises to G} 1040 1840 0 0 0.25 0.25 {}
+T {5.40 pF, over 20 clamp gates, zero of the loop and fast rises to G} 1040 1840 0 0 0.25 0.25 {}
 T {DIVIDER} -100 2110 0 0 0.5 0.5 {}
 C {sg13g2_pr/rhigh.sym} 0 2260 0 0 {name=RTOP w=0.5e-6 l=59.552e-6 model=rhigh body=VSS spiceprefix=X b=79 m=1}
 C {lab_pin.sym} 0 2230 0 0 {name=l63 lab=VRAIL}
