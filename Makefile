@@ -34,8 +34,24 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core first, then the crossings beside the main configuration: the cold starts of
+# harvest.toml set its length, so the crossings take a share of the cores meanwhile.
+CORES := $(shell nproc)
+SIDE_CORES := $(shell echo $$(( $(CORES) > 3 ? $(CORES) * 3 / 8 : 1 )))
+MAIN_CORES := $(shell echo $$(( $(CORES) - $(SIDE_CORES) > 0 ? $(CORES) - $(SIDE_CORES) : 1 )))
+
 signoff: netlists extracted
-	@for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@test "$(sort $(RUNS))" = "signoff/core.toml signoff/crossings.toml signoff/harvest.toml" || \
+	  { echo "signoff: the configurations are $(RUNS), not those this target runs"; exit 1; }
+	@echo "== signoff run signoff/core.toml"
+	signoff run signoff/core.toml
+	@echo "== signoff run signoff/crossings.toml (-j $(SIDE_CORES)) beside signoff/harvest.toml (-j $(MAIN_CORES))"
+	@mkdir -p build
+	signoff run -j $(SIDE_CORES) signoff/crossings.toml > build/crossings.log 2>&1 & side=$$!; \
+	  signoff run -j $(MAIN_CORES) signoff/harvest.toml; main=$$?; \
+	  wait $$side; crossings=$$?; \
+	  echo "== signoff run signoff/crossings.toml"; cat build/crossings.log; \
+	  test $$main -eq 0 && test $$crossings -eq 0
 
 # LAYOUT
 # Magic leaves the rhigh implants out of its GDS, so rhigh_layers.py adds them after it.

@@ -101,3 +101,127 @@ case and, where it has run, what it gave in the fresh-clone CI run of commit c72
      - Risks rail_m10dbm and rail_m19dbm
      - TRIM stays out of the limiter, whose ports are VRAIL, ILIM and VSS alone.
      - clamp_iv runs with the extreme codes 0 and 15 on pgood and prints the worst of both.
+
+The limiter of R1, R7 and S2 (a threshold stack on ILIM, kept off the TRIM code) was later
+replaced by a shunt regulator whose divider tap follows the TRIM code (D1 and T1 below), so the
+figures of the first table are those of the stack limiter.
+
+Second review
+-------------
+
+The first circuit was then measured outside its sign-off corners, and its netlists and benches
+were read again with short single-corner runs (D1 to D7). The limiter was replanned as a shunt
+regulator referred to the trimmed V_T, and the changed plan was worked through by hand once more
+by a reviewer who had only the specification and the plan (T1 to T5). Every finding changed the
+plan, and no limit of the specification was eased. The last column names the run that shows
+each case, with its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The stack limiter's knee is a sum of thresholds. At 1.3 V the core sank 4.3 uA at ss and
+       70 C and 0.84 uA at ss with bcs passives, and -10 dBm into 1 Mohm settled at 1.346 V and
+       1.371 V there.
+     - Blocks rail_m10dbm inside the specification's ranges
+     - The limiter is a shunt regulator: an rhigh divider of the rail with a tap set by the
+       TRIM code, an amplifier against V_T whose tail grows with the error, a wide NMOS clamp
+       and a cmim from the rail to the clamp gate.
+     - clamp_iv over 20 samples at 0 and 70 C at the corners and crossings: 467 to 1415 uA at
+       1.3 V and knees of 1.130 to 1.226 V (schematic, commit c2f7d9e); 488 to 1249 uA and
+       1.137 to 1.223 V at fast_hot on the extracted core (commit 8bf7a24). rail_m10dbm at the
+       ss crossings runs in signoff/crossings.toml.
+   * - D2
+     - Power-good runs on 15 nA through an NMOS-only tap mux and lags a rail that moves at
+       10 mV/us; every threshold bench is a DC sweep.
+     - Risks ramp_pg_low
+     - The comparator and mux are to follow 10 mV/us within 25 mV of their static thresholds.
+     - Open. No pg_slew bench is built yet, and the item stands in signoff/pending.
+   * - D3
+     - Untrimmed, the threshold runs from 0.78 V (ff, wcs) to 1.03 V (ss, bcs), so the passive
+       crossings trimmed at the ends of the code range.
+     - Risks pg_rise at the crossings
+     - The trim range spans at least 0.75 to 1.08 V untrimmed, with every corner and crossing
+       two codes inside it.
+     - pg_trim over 20 samples picks codes 3 to 5 at ss_bcs_cold and 10 to 13 at ff_wcs_hot
+       (commit dd79135), and the untrimmed span that codes 2 to 13 trim is 0.747 to 1.123 V at
+       slow_cold (commit a24e475). Rows trim_code_range (both configurations), trim_span_low and
+       trim_span_high.
+   * - D4
+     - The first-cut L-match passed 65 % of the available power, so the benches set in
+       available power ran 1.8 dB low.
+     - Risks main_cold_start
+     - The match is solved again on the extracted core and checked in the large-signal run.
+     - rf_steady at tt, -16 dBm into 100 kohm on the extracted core: 99.6 % of the available
+       power leaves the port and 64.3 % reaches the pins (commit 3337898). match_port_share is
+       met. match_delivered_share is out of reach with coils of Q 30 (at most about 70 % at
+       8 kohm), with three recorded attempts on the row, and stands in signoff/pending.
+   * - D5
+     - The loop bench injected a current into the rail from an ideal source, which moved the
+       rail pole 100 to 300 times.
+     - Risks limiter_loop
+     - The loop is fed through the rectifier's output resistance and broken at the clamp gate.
+     - harvest/loop.py breaks the loop at the clamp gate with a Tian probe, fed through 137 kohm
+       from 8.7 V (the rectifier at -10 dBm at tt). Worst case 10 nF at 5 uA: 51.5 deg at
+       fast_hot on the extracted core after CC was widened to 60 um (commit 8bf7a24).
+   * - D6
+     - At -10 dBm the largest terminal voltage in the core was 1.393 V against the kit's 1.6 V
+       for sg13_lv devices, and no bench watches node peaks.
+     - Risks device stress
+     - rf_steady at -10 dBm is to print the highest terminal voltage across any core device.
+     - Open. The node-peak figure is not built yet, and the item stands in signoff/pending.
+   * - D7
+     - The steady-state search rang where delivered power grows as the fourth power of the
+       source, so the -22 dBm stretch row printed nothing at tt and slow_cold.
+     - Risks every RF row
+     - The amplitude step follows the power law measured between the last two runs, and the
+       pre-charge bracket takes only runs near the target power.
+     - The -22 dBm stretch row prints a figure at every corner in CI, and the held-out case in
+       tests/test_steady.py passes without its xfail mark.
+   * - T1
+     - With the knee at 1.25 V, trim errors reach the knee 1.39 times larger and the worst
+       sample at 70 C clamps at about 1.32 V.
+     - Blocks rail_m10dbm over mismatch
+     - Knee centred at 1.20 V with a budget to at most 1.285 V.
+     - clamp_iv prints vknee_v at 0 and 70 C for every sample; row limiter_knee (1.10 to
+       1.285 V). 1.156 to 1.224 V at tt over 20 samples on the extracted core (commit
+       ebd1f99).
+   * - T2
+     - A V_GS-stack backup for the reference-off case spreads 330 to 500 mV and fits no window.
+     - Blocks startup_rail_max or the 0.95 V budget
+     - No stack. The amplifier's output is high-impedance until reference-good, and the cmim
+       from the rail bounds the clamp gate.
+     - startup runs at tt, slow_cold and fast_hot and prints vrail_max_v (row
+       startup_rail_max).
+   * - T3
+     - A cmim alone leaves 140 to 230 mV of overshoot charging 1 nF at -10 dBm, and an
+       error-driven tail alone leaves 5 to 15 deg at 10 nF.
+     - Blocks limiter_loop
+     - Both, with the tail growing beyond about 20 mV of error.
+     - limiter_step with 100 pF, 1 nF and 10 nF peaked at 1.217 V at tt, 1.272 V at slow_cold
+       and 1.239 V at fast_hot (schematic, commit c2f7d9e), and at 1.277 V at slow_cold on the
+       extracted core (commit ebd1f99); row limiter_step_peak.
+   * - T4
+     - A 1 % test on the capacitor's current cannot close on a clamped rail, and mismatch
+       samples on rf_steady would use up CI's time.
+     - Blocks rail_m10dbm
+     - rf_steady converges on the rail error that the residual current implies (1 mV) and runs
+       at the nominal sample; the spread over mismatch comes from clamp_iv. The 1 % rows on the
+       capacitor's current were replaced by the rail-error rows.
+     - rf_rail_error rows at 1 mV; rf_precharge_spread at tt; rf_steady at the nominal sample.
+       doc/cpu.rst gives each bench's time.
+   * - T5
+     - V_T lags I_ref by 7 to 15 us, so a reference-good taken from I_ref lets PG rise at a
+       0.6 to 0.75 V rail, and the limiter would regulate to a low V_T.
+     - Risks ramp_pg_low and the start-up rows
+     - Reference-good comes from a mirror of the threshold diode's current and also enables the
+       limiter's amplifier.
+     - ramp prints vt_at_good_v and vrail_at_good_v: reference-good with V_T at 0.458 V (final
+       0.363 V) and a 1.108 V rail at tt, 0.384 V (final 0.392 V) and 1.185 V at slow_cold,
+       0.407 V (final 0.350 V) and 0.756 V at fast_hot (commit dd79135).

@@ -68,7 +68,7 @@ def netlist_is_flat():
     return core_is_flat(Path(path).read_text(errors="replace"))
 
 
-def run(deck, folder, name, timeout=1800, transient_op_ok=False):
+def run(deck, folder, name, timeout=3600, transient_op_ok=False):
     """Run one batch deck in folder; return the log text or raise.
 
     transient_op_ok lets an operating point that ngspice found by its pseudo-transient

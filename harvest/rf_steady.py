@@ -93,10 +93,11 @@ def measure(path, rload):
 
 
 def starting_point(prf_dbm, rload):
-    """A first guess: a matched 50 ohm source with some coil loss, 40% into the load."""
+    """A first guess: the match delivers about 64 % of the available power, and 60 % of the
+    delivered power reaches the load unless the limiter holds the rail near 1.22 V."""
     target = dbm_to_w(prf_dbm)
-    amplitude = 1.15 * math.sqrt(400.0 * target)
-    rail = min(1.25, math.sqrt(0.4 * target * rload))
+    amplitude = 1.25 * math.sqrt(400.0 * target)
+    rail = min(1.22, math.sqrt(0.6 * target * rload))
     return amplitude, rail
 
 
