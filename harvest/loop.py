@@ -281,7 +281,7 @@ def main(argv=None):
         text, probe = probed_netlist(Path(netlist_path).read_text())
         probed.write_text(text)
 
-        code = coded.search_code(folder)
+        code = coded.search_code(folder / "trim")
         ngspice.run(search_deck(probed, code, probe), folder, "search", transient_op_ok=True)
         names, kinds, data = read_raw(folder / "sweep.raw")
         for wanted in ("v(feed)", probe.raw_clamp):
