@@ -68,6 +68,8 @@ def limiter(p):
        f"1/{tail:g}, quiescent tail of I_ref/{bias * tail // 4}; CC keeps the 10 nF margin at this gm")
     pm("MEB", "ILIM", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the tail off until reference good")
     pm("MEZ", "Z", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the adaptive tail off until reference good")
+    pm("MEL", "N1", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1,
+       "turns MN2 on until reference good, so that CC cannot lift the clamp gate with the rail")
 
     g.section("INPUT PAIR")
     w, l = p["pair_w"], p["pair_l"]
