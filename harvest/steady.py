@@ -95,9 +95,13 @@ def _settled(near, target_w, tolerance, rail_tolerance_v):
     found = None
     for point in near:
         g = conductance(point, near)
-        if g is None:
-            continue
-        point.rail_error_v = point.cap_current_a / g
+        if g is not None:
+            point.rail_error_v = point.cap_current_a / g
+        else:
+            bound = _bracket_bound(point, near)
+            if bound is None:
+                continue
+            point.rail_error_v = bound
         if abs(point.power_error(target_w)) > tolerance:
             continue
         if abs(point.rail_error_v) > rail_tolerance_v:
@@ -105,6 +109,19 @@ def _settled(near, target_w, tolerance, rail_tolerance_v):
         if found is None or abs(point.rail_error_v) < abs(found.rail_error_v):
             found = point
     return found
+
+
+def _bracket_bound(point, near):
+    """Bound on the point's rail error from a near run whose capacitor current has the other
+    sign, or None.
+
+    A bracket can close to within ngspice's noise, tens of nanoamps, where two runs lie too
+    close for a slope; the rest point then lies between them, so their distance bounds it.
+    """
+    bounds = [max(abs(other.precharge - point.precharge), abs(other.rail_v - point.rail_v))
+              for other in near
+              if other is not point and other.cap_current_a * point.cap_current_a < 0]
+    return min(bounds) if bounds else None
 
 
 def _power_law(history, exponent, exponent_range):

@@ -123,3 +123,27 @@ def test_rail_error_needs_two_precharges():
     point, history = search(simulate, 25e-6, amplitude=amplitude, precharge=rest)
     assert len(history) >= 2
     assert abs(point.rail_error_v) <= 1e-3
+
+
+def test_bracket_closed_within_noise_settles():
+    # runs at one pre-charge whose capacitor current flips sign on noise give no slope, but
+    # the rest point lies between them
+    noise = iter([-60e-9, 45e-9, -64e-9, 47e-9] * 10)
+
+    def simulate(amplitude, precharge):
+        delivered = 100e-6 * (amplitude / 0.2372) ** 4
+        cap = 2e-3 * (1.2261 - precharge) + next(noise)
+        # the clamp holds the rail itself to within ten microvolts
+        return Point(amplitude, precharge, delivered, cap, precharge / 1e6, 1.2e-6, 1.2259)
+
+    point, history = search(simulate, 100e-6, amplitude=0.2372, precharge=1.2261)
+    assert abs(point.rail_error_v) <= 1e-3
+    assert abs(point.precharge - 1.2261) <= 1e-3
+
+
+def test_same_sign_runs_give_no_bound():
+    def simulate(amplitude, precharge):
+        return Point(amplitude, 1.0, 1e-6, 1e-6, 1e-6, 1e-6, 1.0)
+
+    with pytest.raises(SearchError):
+        search(simulate, 1e-6, amplitude=0.1, precharge=1.0, iterations=4)
