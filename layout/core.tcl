@@ -8,7 +8,7 @@ load core -silent
 # single-finger units on either side of M2 and M3.
 set lim(MPB) {1 4 32}
 set lim(MPT) {1 2 1}
-set lim(MEN) {0.5 0.5 1}        ;# MEB and MEZ
+set lim(MEN) {0.5 0.5 1}        ;# MEB, MEZ and MEL
 set lim(PAIR) {2 4 1}           ;# one unit of M1, M2, M3
 set lim(MIRROR) {2 16 1}        ;# one unit of MN1, MN2, MN3
 set lim(MN4) {0.5 2 1}          ;# MN4 and MN5
@@ -484,7 +484,7 @@ proc amplifier {} {
     set y_strap [expr {$y_gc + 0.1}]
     set y_dc [expr {$y_gc - 0.47}]
     set x [expr {$left + 0.5}]
-    foreach key {MPT MPA MPZ MEN MEN} name {mpt mpa mpz mez meb} {
+    foreach key {MPT MPA MPZ MEN MEN MEN} name {mpt mpa mpz mez meb mel} {
         lassign $lim($key) wd ld nd
         set width [cell_width p $nd $ld]
         set c [expr {$x + $width / 2.0}]
@@ -511,13 +511,14 @@ proc amplifier {} {
     hline m2 [expr {[lindex $gates(mpt) 0] - 0.6}] [expr {[lindex $gates(mpt) end] + 0.6}] $y_strap
     hline m2 [expr {[lindex $gates(mpa) 0] - 0.6}] [expr {$x_mpzd + 0.2}] $y_strap
     set x1 [expr {[lindex $gates(mez) 0] - 0.3}]
-    set x2 [expr {[lindex $gates(meb) end] + 0.3}]
+    set x2 [expr {[lindex $gates(mel) end] + 0.3}]
     hline m2 $x1 $x2 $y_strap
     pin EN m2 $x1 [expr {$y_strap - 0.15}] $x2 [expr {$y_strap + 0.15}]
     hline m2 [expr {[lindex $drains(mpt) 0] - 0.15}] [expr {[lindex $drains(mpa) end] + 0.15}] $y_dc
     hline m2 [expr {$x_mpzd - 0.15}] [expr {[lindex $drains(mez) 0] + 0.15}] $y_dc
     riser [lindex $gates(mpt) 0] $y_strap 2 $y_ilim 2
     riser [lindex $drains(meb) 0] $y_dc 2 $y_ilim 2
+    riser [lindex $drains(mel) 0] $y_dc 2 $y_gn 2
     riser [lindex $drains(mpt) 0] $y_dc 2 $y_cs 2
     hline m2 [lindex $drains(mpt) 0] $source(0) $y_cs
 
