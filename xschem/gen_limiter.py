@@ -68,8 +68,10 @@ def limiter(p):
        f"1/{tail:g}, quiescent tail of I_ref/{bias * tail // 4}; CC keeps the 10 nF margin at this gm")
     pm("MEB", "ILIM", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the tail off until reference good")
     pm("MEZ", "Z", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the adaptive tail off until reference good")
-    pm("MEL", "N1", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1,
-       "turns MN2 on until reference good, so that CC cannot lift the clamp gate with the rail")
+    pm("MIP", "ENB", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "ENB is the rail until reference good")
+    n("MIN", "ENB", "EN", "VSS", "VSS", 0.5, 0.5, 1, "inverter pull-down, no static current")
+    n("MGD", "G", "ENB", "VSS", "VSS", 2, 0.5, 1,
+      "holds the clamp gate low until reference good, against CC's share of the rising rail")
 
     g.section("INPUT PAIR")
     w, l = p["pair_w"], p["pair_l"]
