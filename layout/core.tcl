@@ -8,13 +8,14 @@ load core -silent
 # single-finger units on either side of M2 and M3.
 set lim(MPB) {1 4 32}
 set lim(MPT) {1 2 1}
-set lim(MEN) {0.5 0.5 1}        ;# MEB, MEZ and MEL
+set lim(MEN) {0.5 0.5 1}        ;# MEB, MEZ, MIP and MIN
 set lim(PAIR) {2 4 1}           ;# one unit of M1, M2, M3
 set lim(MIRROR) {2 16 1}        ;# one unit of MN1, MN2, MN3
 set lim(MN4) {0.5 2 1}          ;# MN4 and MN5
 set lim(MPZ) {1 1 1}
 set lim(MPA) {1 1 4}
 set lim(MC) {4 1 4}
+set lim(MGD) {2 0.5 1}
 set lim(CC) 60
 set lim(MTN) {0.3 0.13 1}
 set lim(MTP) {0.6 0.13 1}
@@ -484,7 +485,7 @@ proc amplifier {} {
     set y_strap [expr {$y_gc + 0.1}]
     set y_dc [expr {$y_gc - 0.47}]
     set x [expr {$left + 0.5}]
-    foreach key {MPT MPA MPZ MEN MEN MEN} name {mpt mpa mpz mez meb mel} {
+    foreach key {MPT MPA MPZ MEN MEN MEN} name {mpt mpa mpz mez meb mip} {
         lassign $lim($key) wd ld nd
         set width [cell_width p $nd $ld]
         set c [expr {$x + $width / 2.0}]
@@ -511,14 +512,14 @@ proc amplifier {} {
     hline m2 [expr {[lindex $gates(mpt) 0] - 0.6}] [expr {[lindex $gates(mpt) end] + 0.6}] $y_strap
     hline m2 [expr {[lindex $gates(mpa) 0] - 0.6}] [expr {$x_mpzd + 0.2}] $y_strap
     set x1 [expr {[lindex $gates(mez) 0] - 0.3}]
-    set x2 [expr {[lindex $gates(mel) end] + 0.3}]
+    set at(x_en) [expr {[lindex $gates(mip) end] + 1.2}]
+    set x2 [expr {$at(x_en) + 0.3}]
     hline m2 $x1 $x2 $y_strap
     pin EN m2 $x1 [expr {$y_strap - 0.15}] $x2 [expr {$y_strap + 0.15}]
     hline m2 [expr {[lindex $drains(mpt) 0] - 0.15}] [expr {[lindex $drains(mpa) end] + 0.15}] $y_dc
     hline m2 [expr {$x_mpzd - 0.15}] [expr {[lindex $drains(mez) 0] + 0.15}] $y_dc
     riser [lindex $gates(mpt) 0] $y_strap 2 $y_ilim 2
     riser [lindex $drains(meb) 0] $y_dc 2 $y_ilim 2
-    riser [lindex $drains(mel) 0] $y_dc 2 $y_gn 2
     riser [lindex $drains(mpt) 0] $y_dc 2 $y_cs 2
     hline m2 [lindex $drains(mpt) 0] $source(0) $y_cs
 
@@ -535,20 +536,29 @@ proc amplifier {} {
     }
     riser $at(z) $y_dc 2 $at(track_Z) 4
 
+    # EN and ENB run right to the clamp row on Metal4 just under the enable row. The EN strap
+    # goes on past MIP so that its riser clears the ENB riser on MIP's drain.
+    set at(track_ENB) [expr {$y_dc - 0.7}]
+    set at(track_EN) [expr {$y_dc + 0.1}]
+    set at(x_enb) [lindex $drains(mip) 0]
+    riser $at(x_enb) $y_dc 2 $at(track_ENB) 4
+    riser $at(x_en) $y_strap 2 $at(track_EN) 4
+
     set at(well_top) [expr {$y_gc + 0.8}]
     rect nwell [expr {$left - 0.3}] [expr {$y_gp - 0.6}] [expr {$right + 0.3}] $at(well_top)
     foreach y [list $y_t0 $y_t1] { riser [expr {$right - 0.5}] $y 1 $::y_vout 4 }
     set at(amp_right) [expr {$right + 0.3}]
 }
 
-# CLAMP AND ADAPTIVE TAIL NMOS
+# CLAMP, ADAPTIVE TAIL AND ENABLE NMOS
 # In a row after the amplifier. CC covers the amplifier, and RBOT sits above the rest of it
-# and the clamp.
+# and the clamp. MGD and MIN fill the room under RBOT, their gates rising on Metal1 first because
+# a contact stack on a 0.5 um gate would crowd its S/D contacts.
 
 proc clamp {} {
     global lim y_tie y_vout y_rfp at
     set x [expr {$at(amp_right) + 1.0}]
-    foreach key {MN4 MN4 MC} name {mn4 mn5 mc} {
+    foreach key {MN4 MN4 MC MGD MEN} name {mn4 mn5 mc mgd min} {
         lassign $lim($key) wd ld nd
         set width [cell_width n $nd $ld]
         set c [expr {$x + $width / 2.0}]
@@ -576,6 +586,21 @@ proc clamp {} {
                 riser $x_gate $yg 1 $at(track_G) 4
                 for {set k 1} {$k <= $nd} {incr k 2} { riser [column $c $nd $ld $k] $yd 1 $y_vout 4 }
                 track $at(g) $x_gate $at(track_G)
+            }
+            mgd {
+                vline m1 $c $yg [expr {$yg + 0.8}]
+                riser $c [expr {$yg + 0.8}] 1 $at(track_ENB) 4
+                hline m1 $xd [expr {$c + 1.15}] $yd 0.13
+                riser [expr {$c + 1.0}] $yd 1 $at(track_G) 4
+                track $x_gate [expr {$c + 1.0}] $at(track_G)
+            }
+            min {
+                vline m1 $c $yg [expr {$yg + 0.9}]
+                riser $c [expr {$yg + 0.9}] 1 $at(track_EN) 4
+                hline m1 $xd [expr {$c + 1.15}] $yd 0.08
+                riser [expr {$c + 1.0}] $yd 1 $at(track_ENB) 4
+                track $at(x_en) $c $at(track_EN)
+                track $at(x_enb) [expr {$c + 1.0}] $at(track_ENB)
             }
         }
         set x [expr {$x + $width + 1.0}]
