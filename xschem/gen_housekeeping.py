@@ -23,6 +23,7 @@ DEFAULTS = {
     "hyst": 0.0889,      # R_H over the divider total
     "step": 1.034,       # tap ratio per trim code
     "vmid": 0.90,        # rising threshold wanted at code 8
+    "speedup_um": 21,    # side of the MIM cap across the top of the divider
     "good_w": 0.4,       # MG, against two 2/4 units of MT
     "good_l": 18,
 }
@@ -183,6 +184,11 @@ def pgood(p):
         sh.res(*g.next(), f"RS{k + 1}", f"T{k}", f"T{k + 1}", taps[k] - taps[k + 1], 0,
                f"one trim step, {100 * (p['step'] - 1):.2f}% of the tap ratio")
     sh.res(*g.next(), "RBOT", "T15", "VSS", taps[15], 44, "bottom of the string, sets the code 15 tap")
+    side = p["speedup_um"]
+    sh.cap(*g.next(), "CSU", "VRAIL", "T0", side,
+           f"{1.5 * side * side / 1000:.2f} pF. The string's own rhigh capacitance held the taps about "
+           "3 us behind a rising rail, so PG tripped far above its threshold. Sized a little below "
+           "the value that makes the taps track the rail, so that a fast rise never trips early")
 
     g.section("TRIM DECODE")
     for bit in range(4):

@@ -109,376 +109,380 @@ C {sg13g2_pr/rhigh.sym} 2000 1280 0 0 {name=RBOT w=0.5e-6 l=64.154e-6 model=rhig
 C {lab_pin.sym} 2000 1250 0 0 {name=l47 lab=T15}
 C {lab_pin.sym} 2000 1310 0 0 {name=l48 lab=VSS}
 T {bottom of the string, sets the code 15 tap} 2040 1260 0 0 0.25 0.25 {}
-T {TRIM DECODE} -100 1530 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MTN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 1 {name=l49 lab=TRIMB0}
-C {lab_pin.sym} 20 1710 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} -20 1680 0 0 {name=l51 lab=TRIM0}
-C {lab_pin.sym} 20 1680 0 1 {name=l52 lab=VSS}
-T {static inverter, minimum size} 90 1660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1680 0 0 {name=MTP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1710 0 1 {name=l53 lab=TRIMB0}
-C {lab_pin.sym} 1020 1650 0 1 {name=l54 lab=VRAIL}
-C {lab_pin.sym} 980 1680 0 0 {name=l55 lab=TRIM0}
-C {lab_pin.sym} 1020 1680 0 1 {name=l56 lab=VRAIL}
-T {static inverter, minimum size} 1090 1660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1680 0 0 {name=MTN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1650 0 1 {name=l57 lab=TRIMB1}
-C {lab_pin.sym} 2020 1710 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 1980 1680 0 0 {name=l59 lab=TRIM1}
-C {lab_pin.sym} 2020 1680 0 1 {name=l60 lab=VSS}
-T {static inverter, minimum size} 2090 1660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1680 0 0 {name=MTP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1710 0 1 {name=l61 lab=TRIMB1}
-C {lab_pin.sym} 3020 1650 0 1 {name=l62 lab=VRAIL}
-C {lab_pin.sym} 2980 1680 0 0 {name=l63 lab=TRIM1}
-C {lab_pin.sym} 3020 1680 0 1 {name=l64 lab=VRAIL}
-T {static inverter, minimum size} 3090 1660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MTN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1870 0 1 {name=l65 lab=TRIMB2}
-C {lab_pin.sym} 20 1930 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} -20 1900 0 0 {name=l67 lab=TRIM2}
-C {lab_pin.sym} 20 1900 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3000 1280 0 0 {name=CSU model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 1250 0 0 {name=l49 lab=VRAIL}
+C {lab_pin.sym} 3000 1310 0 0 {name=l50 lab=T0}
+T {0.66 pF. The string's own rhigh capacitance held the taps about 3 us behind a rising rail, so PG tripped far above its threshold. Sized a little below the value that makes the taps track the rail, so that a fast rise never trips early} 3040 1260 0 0 0.25 0.25 {}
+T {TRIM DECODE} -100 1750 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MTN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 1 {name=l51 lab=TRIMB0}
+C {lab_pin.sym} 20 1930 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} -20 1900 0 0 {name=l53 lab=TRIM0}
+C {lab_pin.sym} 20 1900 0 1 {name=l54 lab=VSS}
 T {static inverter, minimum size} 90 1880 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=MTP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 1930 0 1 {name=l69 lab=TRIMB2}
-C {lab_pin.sym} 1020 1870 0 1 {name=l70 lab=VRAIL}
-C {lab_pin.sym} 980 1900 0 0 {name=l71 lab=TRIM2}
-C {lab_pin.sym} 1020 1900 0 1 {name=l72 lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1900 0 0 {name=MTP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1930 0 1 {name=l55 lab=TRIMB0}
+C {lab_pin.sym} 1020 1870 0 1 {name=l56 lab=VRAIL}
+C {lab_pin.sym} 980 1900 0 0 {name=l57 lab=TRIM0}
+C {lab_pin.sym} 1020 1900 0 1 {name=l58 lab=VRAIL}
 T {static inverter, minimum size} 1090 1880 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MTN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1870 0 1 {name=l73 lab=TRIMB3}
-C {lab_pin.sym} 2020 1930 0 1 {name=l74 lab=VSS}
-C {lab_pin.sym} 1980 1900 0 0 {name=l75 lab=TRIM3}
-C {lab_pin.sym} 2020 1900 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1900 0 0 {name=MTN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1870 0 1 {name=l59 lab=TRIMB1}
+C {lab_pin.sym} 2020 1930 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 1980 1900 0 0 {name=l61 lab=TRIM1}
+C {lab_pin.sym} 2020 1900 0 1 {name=l62 lab=VSS}
 T {static inverter, minimum size} 2090 1880 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1900 0 0 {name=MTP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 1930 0 1 {name=l77 lab=TRIMB3}
-C {lab_pin.sym} 3020 1870 0 1 {name=l78 lab=VRAIL}
-C {lab_pin.sym} 2980 1900 0 0 {name=l79 lab=TRIM3}
-C {lab_pin.sym} 3020 1900 0 1 {name=l80 lab=VRAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1900 0 0 {name=MTP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1930 0 1 {name=l63 lab=TRIMB1}
+C {lab_pin.sym} 3020 1870 0 1 {name=l64 lab=VRAIL}
+C {lab_pin.sym} 2980 1900 0 0 {name=l65 lab=TRIM1}
+C {lab_pin.sym} 3020 1900 0 1 {name=l66 lab=VRAIL}
 T {static inverter, minimum size} 3090 1880 0 0 0.25 0.25 {}
-T {TAP SELECT} -100 2370 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2520 0 0 {name=MX0_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2490 0 1 {name=l81 lab=T0}
-C {lab_pin.sym} 20 2550 0 1 {name=l82 lab=S0_0}
-C {lab_pin.sym} -20 2520 0 0 {name=l83 lab=TRIMB0}
-C {lab_pin.sym} 20 2520 0 1 {name=l84 lab=VSS}
-T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2520 0 0 {name=MX0_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2490 0 1 {name=l85 lab=T1}
-C {lab_pin.sym} 1020 2550 0 1 {name=l86 lab=S0_0}
-C {lab_pin.sym} 980 2520 0 0 {name=l87 lab=TRIM0}
-C {lab_pin.sym} 1020 2520 0 1 {name=l88 lab=VSS}
-T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2520 0 0 {name=MX0_2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2490 0 1 {name=l89 lab=T2}
-C {lab_pin.sym} 2020 2550 0 1 {name=l90 lab=S0_1}
-C {lab_pin.sym} 1980 2520 0 0 {name=l91 lab=TRIMB0}
-C {lab_pin.sym} 2020 2520 0 1 {name=l92 lab=VSS}
-T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2520 0 0 {name=MX0_3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 2490 0 1 {name=l93 lab=T3}
-C {lab_pin.sym} 3020 2550 0 1 {name=l94 lab=S0_1}
-C {lab_pin.sym} 2980 2520 0 0 {name=l95 lab=TRIM0}
-C {lab_pin.sym} 3020 2520 0 1 {name=l96 lab=VSS}
-T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 2500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2740 0 0 {name=MX0_4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2710 0 1 {name=l97 lab=T4}
-C {lab_pin.sym} 20 2770 0 1 {name=l98 lab=S0_2}
-C {lab_pin.sym} -20 2740 0 0 {name=l99 lab=TRIMB0}
-C {lab_pin.sym} 20 2740 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2120 0 0 {name=MTN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2090 0 1 {name=l67 lab=TRIMB2}
+C {lab_pin.sym} 20 2150 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} -20 2120 0 0 {name=l69 lab=TRIM2}
+C {lab_pin.sym} 20 2120 0 1 {name=l70 lab=VSS}
+T {static inverter, minimum size} 90 2100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2120 0 0 {name=MTP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2150 0 1 {name=l71 lab=TRIMB2}
+C {lab_pin.sym} 1020 2090 0 1 {name=l72 lab=VRAIL}
+C {lab_pin.sym} 980 2120 0 0 {name=l73 lab=TRIM2}
+C {lab_pin.sym} 1020 2120 0 1 {name=l74 lab=VRAIL}
+T {static inverter, minimum size} 1090 2100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2120 0 0 {name=MTN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2090 0 1 {name=l75 lab=TRIMB3}
+C {lab_pin.sym} 2020 2150 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1980 2120 0 0 {name=l77 lab=TRIM3}
+C {lab_pin.sym} 2020 2120 0 1 {name=l78 lab=VSS}
+T {static inverter, minimum size} 2090 2100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2120 0 0 {name=MTP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 2150 0 1 {name=l79 lab=TRIMB3}
+C {lab_pin.sym} 3020 2090 0 1 {name=l80 lab=VRAIL}
+C {lab_pin.sym} 2980 2120 0 0 {name=l81 lab=TRIM3}
+C {lab_pin.sym} 3020 2120 0 1 {name=l82 lab=VRAIL}
+T {static inverter, minimum size} 3090 2100 0 0 0.25 0.25 {}
+T {TAP SELECT} -100 2590 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2740 0 0 {name=MX0_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2710 0 1 {name=l83 lab=T0}
+C {lab_pin.sym} 20 2770 0 1 {name=l84 lab=S0_0}
+C {lab_pin.sym} -20 2740 0 0 {name=l85 lab=TRIMB0}
+C {lab_pin.sym} 20 2740 0 1 {name=l86 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2740 0 0 {name=MX0_5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2710 0 1 {name=l101 lab=T5}
-C {lab_pin.sym} 1020 2770 0 1 {name=l102 lab=S0_2}
-C {lab_pin.sym} 980 2740 0 0 {name=l103 lab=TRIM0}
-C {lab_pin.sym} 1020 2740 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2740 0 0 {name=MX0_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2710 0 1 {name=l87 lab=T1}
+C {lab_pin.sym} 1020 2770 0 1 {name=l88 lab=S0_0}
+C {lab_pin.sym} 980 2740 0 0 {name=l89 lab=TRIM0}
+C {lab_pin.sym} 1020 2740 0 1 {name=l90 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2740 0 0 {name=MX0_6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2710 0 1 {name=l105 lab=T6}
-C {lab_pin.sym} 2020 2770 0 1 {name=l106 lab=S0_3}
-C {lab_pin.sym} 1980 2740 0 0 {name=l107 lab=TRIMB0}
-C {lab_pin.sym} 2020 2740 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2740 0 0 {name=MX0_2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2710 0 1 {name=l91 lab=T2}
+C {lab_pin.sym} 2020 2770 0 1 {name=l92 lab=S0_1}
+C {lab_pin.sym} 1980 2740 0 0 {name=l93 lab=TRIMB0}
+C {lab_pin.sym} 2020 2740 0 1 {name=l94 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2740 0 0 {name=MX0_7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 2710 0 1 {name=l109 lab=T7}
-C {lab_pin.sym} 3020 2770 0 1 {name=l110 lab=S0_3}
-C {lab_pin.sym} 2980 2740 0 0 {name=l111 lab=TRIM0}
-C {lab_pin.sym} 3020 2740 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2740 0 0 {name=MX0_3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 2710 0 1 {name=l95 lab=T3}
+C {lab_pin.sym} 3020 2770 0 1 {name=l96 lab=S0_1}
+C {lab_pin.sym} 2980 2740 0 0 {name=l97 lab=TRIM0}
+C {lab_pin.sym} 3020 2740 0 1 {name=l98 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 2720 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2960 0 0 {name=MX0_8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2930 0 1 {name=l113 lab=T8}
-C {lab_pin.sym} 20 2990 0 1 {name=l114 lab=S0_4}
-C {lab_pin.sym} -20 2960 0 0 {name=l115 lab=TRIMB0}
-C {lab_pin.sym} 20 2960 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2960 0 0 {name=MX0_4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2930 0 1 {name=l99 lab=T4}
+C {lab_pin.sym} 20 2990 0 1 {name=l100 lab=S0_2}
+C {lab_pin.sym} -20 2960 0 0 {name=l101 lab=TRIMB0}
+C {lab_pin.sym} 20 2960 0 1 {name=l102 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 2940 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2960 0 0 {name=MX0_9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 2930 0 1 {name=l117 lab=T9}
-C {lab_pin.sym} 1020 2990 0 1 {name=l118 lab=S0_4}
-C {lab_pin.sym} 980 2960 0 0 {name=l119 lab=TRIM0}
-C {lab_pin.sym} 1020 2960 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2960 0 0 {name=MX0_5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 2930 0 1 {name=l103 lab=T5}
+C {lab_pin.sym} 1020 2990 0 1 {name=l104 lab=S0_2}
+C {lab_pin.sym} 980 2960 0 0 {name=l105 lab=TRIM0}
+C {lab_pin.sym} 1020 2960 0 1 {name=l106 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 2940 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2960 0 0 {name=MX0_10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2930 0 1 {name=l121 lab=T10}
-C {lab_pin.sym} 2020 2990 0 1 {name=l122 lab=S0_5}
-C {lab_pin.sym} 1980 2960 0 0 {name=l123 lab=TRIMB0}
-C {lab_pin.sym} 2020 2960 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2960 0 0 {name=MX0_6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2930 0 1 {name=l107 lab=T6}
+C {lab_pin.sym} 2020 2990 0 1 {name=l108 lab=S0_3}
+C {lab_pin.sym} 1980 2960 0 0 {name=l109 lab=TRIMB0}
+C {lab_pin.sym} 2020 2960 0 1 {name=l110 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 2940 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2960 0 0 {name=MX0_11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 2930 0 1 {name=l125 lab=T11}
-C {lab_pin.sym} 3020 2990 0 1 {name=l126 lab=S0_5}
-C {lab_pin.sym} 2980 2960 0 0 {name=l127 lab=TRIM0}
-C {lab_pin.sym} 3020 2960 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2960 0 0 {name=MX0_7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 2930 0 1 {name=l111 lab=T7}
+C {lab_pin.sym} 3020 2990 0 1 {name=l112 lab=S0_3}
+C {lab_pin.sym} 2980 2960 0 0 {name=l113 lab=TRIM0}
+C {lab_pin.sym} 3020 2960 0 1 {name=l114 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 2940 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3180 0 0 {name=MX0_12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3150 0 1 {name=l129 lab=T12}
-C {lab_pin.sym} 20 3210 0 1 {name=l130 lab=S0_6}
-C {lab_pin.sym} -20 3180 0 0 {name=l131 lab=TRIMB0}
-C {lab_pin.sym} 20 3180 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3180 0 0 {name=MX0_8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3150 0 1 {name=l115 lab=T8}
+C {lab_pin.sym} 20 3210 0 1 {name=l116 lab=S0_4}
+C {lab_pin.sym} -20 3180 0 0 {name=l117 lab=TRIMB0}
+C {lab_pin.sym} 20 3180 0 1 {name=l118 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 3160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3180 0 0 {name=MX0_13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3150 0 1 {name=l133 lab=T13}
-C {lab_pin.sym} 1020 3210 0 1 {name=l134 lab=S0_6}
-C {lab_pin.sym} 980 3180 0 0 {name=l135 lab=TRIM0}
-C {lab_pin.sym} 1020 3180 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3180 0 0 {name=MX0_9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3150 0 1 {name=l119 lab=T9}
+C {lab_pin.sym} 1020 3210 0 1 {name=l120 lab=S0_4}
+C {lab_pin.sym} 980 3180 0 0 {name=l121 lab=TRIM0}
+C {lab_pin.sym} 1020 3180 0 1 {name=l122 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 3160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3180 0 0 {name=MX0_14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3150 0 1 {name=l137 lab=T14}
-C {lab_pin.sym} 2020 3210 0 1 {name=l138 lab=S0_7}
-C {lab_pin.sym} 1980 3180 0 0 {name=l139 lab=TRIMB0}
-C {lab_pin.sym} 2020 3180 0 1 {name=l140 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3180 0 0 {name=MX0_10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3150 0 1 {name=l123 lab=T10}
+C {lab_pin.sym} 2020 3210 0 1 {name=l124 lab=S0_5}
+C {lab_pin.sym} 1980 3180 0 0 {name=l125 lab=TRIMB0}
+C {lab_pin.sym} 2020 3180 0 1 {name=l126 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 3160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3180 0 0 {name=MX0_15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 3150 0 1 {name=l141 lab=T15}
-C {lab_pin.sym} 3020 3210 0 1 {name=l142 lab=S0_7}
-C {lab_pin.sym} 2980 3180 0 0 {name=l143 lab=TRIM0}
-C {lab_pin.sym} 3020 3180 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3180 0 0 {name=MX0_11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 3150 0 1 {name=l127 lab=T11}
+C {lab_pin.sym} 3020 3210 0 1 {name=l128 lab=S0_5}
+C {lab_pin.sym} 2980 3180 0 0 {name=l129 lab=TRIM0}
+C {lab_pin.sym} 3020 3180 0 1 {name=l130 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 3160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MX1_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3370 0 1 {name=l145 lab=S0_0}
-C {lab_pin.sym} 20 3430 0 1 {name=l146 lab=S1_0}
-C {lab_pin.sym} -20 3400 0 0 {name=l147 lab=TRIMB1}
-C {lab_pin.sym} 20 3400 0 1 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MX0_12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l131 lab=T12}
+C {lab_pin.sym} 20 3430 0 1 {name=l132 lab=S0_6}
+C {lab_pin.sym} -20 3400 0 0 {name=l133 lab=TRIMB0}
+C {lab_pin.sym} 20 3400 0 1 {name=l134 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 3380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3400 0 0 {name=MX1_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3370 0 1 {name=l149 lab=S0_1}
-C {lab_pin.sym} 1020 3430 0 1 {name=l150 lab=S1_0}
-C {lab_pin.sym} 980 3400 0 0 {name=l151 lab=TRIM1}
-C {lab_pin.sym} 1020 3400 0 1 {name=l152 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3400 0 0 {name=MX0_13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3370 0 1 {name=l135 lab=T13}
+C {lab_pin.sym} 1020 3430 0 1 {name=l136 lab=S0_6}
+C {lab_pin.sym} 980 3400 0 0 {name=l137 lab=TRIM0}
+C {lab_pin.sym} 1020 3400 0 1 {name=l138 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 3380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3400 0 0 {name=MX1_2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3370 0 1 {name=l153 lab=S0_2}
-C {lab_pin.sym} 2020 3430 0 1 {name=l154 lab=S1_1}
-C {lab_pin.sym} 1980 3400 0 0 {name=l155 lab=TRIMB1}
-C {lab_pin.sym} 2020 3400 0 1 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3400 0 0 {name=MX0_14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3370 0 1 {name=l139 lab=T14}
+C {lab_pin.sym} 2020 3430 0 1 {name=l140 lab=S0_7}
+C {lab_pin.sym} 1980 3400 0 0 {name=l141 lab=TRIMB0}
+C {lab_pin.sym} 2020 3400 0 1 {name=l142 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 3380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3400 0 0 {name=MX1_3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 3370 0 1 {name=l157 lab=S0_3}
-C {lab_pin.sym} 3020 3430 0 1 {name=l158 lab=S1_1}
-C {lab_pin.sym} 2980 3400 0 0 {name=l159 lab=TRIM1}
-C {lab_pin.sym} 3020 3400 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3400 0 0 {name=MX0_15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 3370 0 1 {name=l143 lab=T15}
+C {lab_pin.sym} 3020 3430 0 1 {name=l144 lab=S0_7}
+C {lab_pin.sym} 2980 3400 0 0 {name=l145 lab=TRIM0}
+C {lab_pin.sym} 3020 3400 0 1 {name=l146 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 3380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3620 0 0 {name=MX1_4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3590 0 1 {name=l161 lab=S0_4}
-C {lab_pin.sym} 20 3650 0 1 {name=l162 lab=S1_2}
-C {lab_pin.sym} -20 3620 0 0 {name=l163 lab=TRIMB1}
-C {lab_pin.sym} 20 3620 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3620 0 0 {name=MX1_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3590 0 1 {name=l147 lab=S0_0}
+C {lab_pin.sym} 20 3650 0 1 {name=l148 lab=S1_0}
+C {lab_pin.sym} -20 3620 0 0 {name=l149 lab=TRIMB1}
+C {lab_pin.sym} 20 3620 0 1 {name=l150 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3620 0 0 {name=MX1_5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3590 0 1 {name=l165 lab=S0_5}
-C {lab_pin.sym} 1020 3650 0 1 {name=l166 lab=S1_2}
-C {lab_pin.sym} 980 3620 0 0 {name=l167 lab=TRIM1}
-C {lab_pin.sym} 1020 3620 0 1 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3620 0 0 {name=MX1_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3590 0 1 {name=l151 lab=S0_1}
+C {lab_pin.sym} 1020 3650 0 1 {name=l152 lab=S1_0}
+C {lab_pin.sym} 980 3620 0 0 {name=l153 lab=TRIM1}
+C {lab_pin.sym} 1020 3620 0 1 {name=l154 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3620 0 0 {name=MX1_6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3590 0 1 {name=l169 lab=S0_6}
-C {lab_pin.sym} 2020 3650 0 1 {name=l170 lab=S1_3}
-C {lab_pin.sym} 1980 3620 0 0 {name=l171 lab=TRIMB1}
-C {lab_pin.sym} 2020 3620 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3620 0 0 {name=MX1_2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3590 0 1 {name=l155 lab=S0_2}
+C {lab_pin.sym} 2020 3650 0 1 {name=l156 lab=S1_1}
+C {lab_pin.sym} 1980 3620 0 0 {name=l157 lab=TRIMB1}
+C {lab_pin.sym} 2020 3620 0 1 {name=l158 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3620 0 0 {name=MX1_7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 3590 0 1 {name=l173 lab=S0_7}
-C {lab_pin.sym} 3020 3650 0 1 {name=l174 lab=S1_3}
-C {lab_pin.sym} 2980 3620 0 0 {name=l175 lab=TRIM1}
-C {lab_pin.sym} 3020 3620 0 1 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3620 0 0 {name=MX1_3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 3590 0 1 {name=l159 lab=S0_3}
+C {lab_pin.sym} 3020 3650 0 1 {name=l160 lab=S1_1}
+C {lab_pin.sym} 2980 3620 0 0 {name=l161 lab=TRIM1}
+C {lab_pin.sym} 3020 3620 0 1 {name=l162 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3840 0 0 {name=MX2_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3810 0 1 {name=l177 lab=S1_0}
-C {lab_pin.sym} 20 3870 0 1 {name=l178 lab=S2_0}
-C {lab_pin.sym} -20 3840 0 0 {name=l179 lab=TRIMB2}
-C {lab_pin.sym} 20 3840 0 1 {name=l180 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3840 0 0 {name=MX1_4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3810 0 1 {name=l163 lab=S0_4}
+C {lab_pin.sym} 20 3870 0 1 {name=l164 lab=S1_2}
+C {lab_pin.sym} -20 3840 0 0 {name=l165 lab=TRIMB1}
+C {lab_pin.sym} 20 3840 0 1 {name=l166 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 3820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3840 0 0 {name=MX2_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 3810 0 1 {name=l181 lab=S1_1}
-C {lab_pin.sym} 1020 3870 0 1 {name=l182 lab=S2_0}
-C {lab_pin.sym} 980 3840 0 0 {name=l183 lab=TRIM2}
-C {lab_pin.sym} 1020 3840 0 1 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3840 0 0 {name=MX1_5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 3810 0 1 {name=l167 lab=S0_5}
+C {lab_pin.sym} 1020 3870 0 1 {name=l168 lab=S1_2}
+C {lab_pin.sym} 980 3840 0 0 {name=l169 lab=TRIM1}
+C {lab_pin.sym} 1020 3840 0 1 {name=l170 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 3820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3840 0 0 {name=MX2_2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 3810 0 1 {name=l185 lab=S1_2}
-C {lab_pin.sym} 2020 3870 0 1 {name=l186 lab=S2_1}
-C {lab_pin.sym} 1980 3840 0 0 {name=l187 lab=TRIMB2}
-C {lab_pin.sym} 2020 3840 0 1 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3840 0 0 {name=MX1_6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3810 0 1 {name=l171 lab=S0_6}
+C {lab_pin.sym} 2020 3870 0 1 {name=l172 lab=S1_3}
+C {lab_pin.sym} 1980 3840 0 0 {name=l173 lab=TRIMB1}
+C {lab_pin.sym} 2020 3840 0 1 {name=l174 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 3820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3840 0 0 {name=MX2_3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 3810 0 1 {name=l189 lab=S1_3}
-C {lab_pin.sym} 3020 3870 0 1 {name=l190 lab=S2_1}
-C {lab_pin.sym} 2980 3840 0 0 {name=l191 lab=TRIM2}
-C {lab_pin.sym} 3020 3840 0 1 {name=l192 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3840 0 0 {name=MX1_7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 3810 0 1 {name=l175 lab=S0_7}
+C {lab_pin.sym} 3020 3870 0 1 {name=l176 lab=S1_3}
+C {lab_pin.sym} 2980 3840 0 0 {name=l177 lab=TRIM1}
+C {lab_pin.sym} 3020 3840 0 1 {name=l178 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 3820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4060 0 0 {name=MX3_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4030 0 1 {name=l193 lab=S2_0}
-C {lab_pin.sym} 20 4090 0 1 {name=l194 lab=VP}
-C {lab_pin.sym} -20 4060 0 0 {name=l195 lab=TRIMB3}
-C {lab_pin.sym} 20 4060 0 1 {name=l196 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4060 0 0 {name=MX2_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4030 0 1 {name=l179 lab=S1_0}
+C {lab_pin.sym} 20 4090 0 1 {name=l180 lab=S2_0}
+C {lab_pin.sym} -20 4060 0 0 {name=l181 lab=TRIMB2}
+C {lab_pin.sym} 20 4060 0 1 {name=l182 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 4040 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4060 0 0 {name=MX3_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 4030 0 1 {name=l197 lab=S2_1}
-C {lab_pin.sym} 1020 4090 0 1 {name=l198 lab=VP}
-C {lab_pin.sym} 980 4060 0 0 {name=l199 lab=TRIM3}
-C {lab_pin.sym} 1020 4060 0 1 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4060 0 0 {name=MX2_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4030 0 1 {name=l183 lab=S1_1}
+C {lab_pin.sym} 1020 4090 0 1 {name=l184 lab=S2_0}
+C {lab_pin.sym} 980 4060 0 0 {name=l185 lab=TRIM2}
+C {lab_pin.sym} 1020 4060 0 1 {name=l186 lab=VSS}
 T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 4040 0 0 0.25 0.25 {}
-T {COMPARATOR} -100 4310 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4460 0 0 {name=MTL l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4430 0 1 {name=l201 lab=CS}
-C {lab_pin.sym} 20 4490 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} -20 4460 0 0 {name=l203 lab=VD}
-C {lab_pin.sym} 20 4460 0 1 {name=l204 lab=VSS}
-T {tail, one MT unit, I_ref/2} 90 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4460 0 0 {name=MI1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 4430 0 1 {name=l205 lab=O1B}
-C {lab_pin.sym} 1020 4490 0 1 {name=l206 lab=CS}
-C {lab_pin.sym} 980 4460 0 0 {name=l207 lab=ITHR}
-C {lab_pin.sym} 1020 4460 0 1 {name=l208 lab=VSS}
-T {input pair, small gates so the taps settle fast} 1090 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4460 0 0 {name=MI2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4430 0 1 {name=l209 lab=O1}
-C {lab_pin.sym} 2020 4490 0 1 {name=l210 lab=CS}
-C {lab_pin.sym} 1980 4460 0 0 {name=l211 lab=VP}
-C {lab_pin.sym} 2020 4460 0 1 {name=l212 lab=VSS}
-T {tap side on the high-impedance node, so O2 reads below at power-up} 2090 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 4460 0 0 {name=MPL1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 4490 0 1 {name=l213 lab=O1B}
-C {lab_pin.sym} 3020 4430 0 1 {name=l214 lab=VRAIL}
-C {lab_pin.sym} 2980 4460 0 0 {name=l215 lab=O1B}
-C {lab_pin.sym} 3020 4460 0 1 {name=l216 lab=VRAIL}
-T {load diode, 2/2 like MPL2 for matching} 3090 4440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MPL2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4710 0 1 {name=l217 lab=O1}
-C {lab_pin.sym} 20 4650 0 1 {name=l218 lab=VRAIL}
-C {lab_pin.sym} -20 4680 0 0 {name=l219 lab=O1B}
-C {lab_pin.sym} 20 4680 0 1 {name=l220 lab=VRAIL}
-T {matches MPL1} 90 4660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4680 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 4710 0 1 {name=l221 lab=O2}
-C {lab_pin.sym} 1020 4650 0 1 {name=l222 lab=VRAIL}
-C {lab_pin.sym} 980 4680 0 0 {name=l223 lab=O1}
-C {lab_pin.sym} 1020 4680 0 1 {name=l224 lab=VRAIL}
-T {second stage, same size as the load} 1090 4660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4680 0 0 {name=MNS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4650 0 1 {name=l225 lab=O2}
-C {lab_pin.sym} 2020 4710 0 1 {name=l226 lab=VSS}
-C {lab_pin.sym} 1980 4680 0 0 {name=l227 lab=VD}
-C {lab_pin.sym} 2020 4680 0 1 {name=l228 lab=VSS}
-T {half the tail, so the second stage adds no offset} 2090 4660 0 0 0.25 0.25 {}
-T {REFERENCE GOOD} -100 4930 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5080 0 0 {name=MG l=18u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5050 0 1 {name=l229 lab=ICMP}
-C {lab_pin.sym} 20 5110 0 1 {name=l230 lab=VSS}
-C {lab_pin.sym} -20 5080 0 0 {name=l231 lab=VG}
-C {lab_pin.sym} 20 5080 0 1 {name=l232 lab=VSS}
-T {copy of the MT current raised by exp(I R_TG / n V_t), because its gate sits on the tap. I R_T / n V_t is set by R_T/R_B and ln 8, so it passes the I_ref/4 on ICMP at a fixed fraction of the final I_ref. A plain mirror of MT would pass while I_ref still rises with the rail} 90 5060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5080 0 0 {name=MHL l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 5110 0 1 {name=l233 lab=ICMP}
-C {lab_pin.sym} 1020 5050 0 1 {name=l234 lab=VRAIL}
-C {lab_pin.sym} 980 5080 0 0 {name=l235 lab=VRAIL}
-C {lab_pin.sym} 1020 5080 0 1 {name=l236 lab=VRAIL}
-T {off device, its leakage beats the MG leakage while the bias is off} 1090 5060 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 5080 0 0 {name=CH model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 5050 0 0 {name=l237 lab=VRAIL}
-C {lab_pin.sym} 2000 5110 0 0 {name=l238 lab=ICMP}
-T {24 fF, keeps ICMP with the rail on a fast ramp} 2040 5060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 5080 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 5050 0 1 {name=l239 lab=GOOD}
-C {lab_pin.sym} 3020 5110 0 1 {name=l240 lab=VSS}
-C {lab_pin.sym} 2980 5080 0 0 {name=l241 lab=ICMP}
-C {lab_pin.sym} 3020 5080 0 1 {name=l242 lab=VSS}
-T {strong side, GOOD falls once ICMP passes about 0.15 V} 3090 5060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5300 0 0 {name=MRP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5330 0 1 {name=l243 lab=GOOD}
-C {lab_pin.sym} 20 5270 0 1 {name=l244 lab=VRAIL}
-C {lab_pin.sym} -20 5300 0 0 {name=l245 lab=ICMP}
-C {lab_pin.sym} 20 5300 0 1 {name=l246 lab=VRAIL}
-T {weak side, limits the current while ICMP is high} 90 5280 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 5300 0 0 {name=CG model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 5270 0 0 {name=l247 lab=GOOD}
-C {lab_pin.sym} 1000 5330 0 0 {name=l248 lab=VSS}
-T {24 fF, holds GOOD low while the rail rises} 1040 5280 0 0 0.25 0.25 {}
-T {OUTPUT LOGIC} -100 5550 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5700 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5670 0 1 {name=l249 lab=BELOW}
-C {lab_pin.sym} 20 5730 0 1 {name=l250 lab=VSS}
-C {lab_pin.sym} -20 5700 0 0 {name=l251 lab=O2}
-C {lab_pin.sym} 20 5700 0 1 {name=l252 lab=VSS}
-T {minimum size, static} 90 5680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5700 0 0 {name=MBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 5730 0 1 {name=l253 lab=BELOW}
-C {lab_pin.sym} 1020 5670 0 1 {name=l254 lab=VRAIL}
-C {lab_pin.sym} 980 5700 0 0 {name=l255 lab=O2}
-C {lab_pin.sym} 1020 5700 0 1 {name=l256 lab=VRAIL}
-T {minimum size, static} 1090 5680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5700 0 0 {name=MAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 5670 0 1 {name=l257 lab=ABOVE}
-C {lab_pin.sym} 2020 5730 0 1 {name=l258 lab=VSS}
-C {lab_pin.sym} 1980 5700 0 0 {name=l259 lab=BELOW}
-C {lab_pin.sym} 2020 5700 0 1 {name=l260 lab=VSS}
-T {minimum size, static} 2090 5680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 5700 0 0 {name=MAP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 5730 0 1 {name=l261 lab=ABOVE}
-C {lab_pin.sym} 3020 5670 0 1 {name=l262 lab=VRAIL}
-C {lab_pin.sym} 2980 5700 0 0 {name=l263 lab=BELOW}
-C {lab_pin.sym} 3020 5700 0 1 {name=l264 lab=VRAIL}
-T {minimum size, static} 3090 5680 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5920 0 0 {name=MQN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 5890 0 1 {name=l265 lab=PGB}
-C {lab_pin.sym} 20 5950 0 1 {name=l266 lab=QN}
-C {lab_pin.sym} -20 5920 0 0 {name=l267 lab=ABOVE}
-C {lab_pin.sym} 20 5920 0 1 {name=l268 lab=VSS}
-T {NAND of ABOVE and GOOD, minimum size} 90 5900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5920 0 0 {name=MQN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 5890 0 1 {name=l269 lab=QN}
-C {lab_pin.sym} 1020 5950 0 1 {name=l270 lab=VSS}
-C {lab_pin.sym} 980 5920 0 0 {name=l271 lab=GOOD}
-C {lab_pin.sym} 1020 5920 0 1 {name=l272 lab=VSS}
-T {NAND of ABOVE and GOOD, minimum size} 1090 5900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5920 0 0 {name=MQP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 5950 0 1 {name=l273 lab=PGB}
-C {lab_pin.sym} 2020 5890 0 1 {name=l274 lab=VRAIL}
-C {lab_pin.sym} 1980 5920 0 0 {name=l275 lab=ABOVE}
-C {lab_pin.sym} 2020 5920 0 1 {name=l276 lab=VRAIL}
-T {NAND of ABOVE and GOOD, minimum size} 2090 5900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 5920 0 0 {name=MQP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 5950 0 1 {name=l277 lab=PGB}
-C {lab_pin.sym} 3020 5890 0 1 {name=l278 lab=VRAIL}
-C {lab_pin.sym} 2980 5920 0 0 {name=l279 lab=GOOD}
-C {lab_pin.sym} 3020 5920 0 1 {name=l280 lab=VRAIL}
-T {NAND of ABOVE and GOOD, minimum size} 3090 5900 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 6140 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 6110 0 1 {name=l281 lab=PG}
-C {lab_pin.sym} 20 6170 0 1 {name=l282 lab=VSS}
-C {lab_pin.sym} -20 6140 0 0 {name=l283 lab=PGB}
-C {lab_pin.sym} 20 6140 0 1 {name=l284 lab=VSS}
-T {output driver, wider than the logic for the PG load} 90 6120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 6140 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 6170 0 1 {name=l285 lab=PG}
-C {lab_pin.sym} 1020 6110 0 1 {name=l286 lab=VRAIL}
-C {lab_pin.sym} 980 6140 0 0 {name=l287 lab=PGB}
-C {lab_pin.sym} 1020 6140 0 1 {name=l288 lab=VRAIL}
-T {output driver, wider than the logic for the PG load} 1090 6120 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 6140 0 0 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 6110 0 1 {name=l289 lab=PG}
-C {lab_pin.sym} 2020 6170 0 1 {name=l290 lab=VSS}
-C {lab_pin.sym} 1980 6140 0 0 {name=l291 lab=ICMP}
-C {lab_pin.sym} 2020 6140 0 1 {name=l292 lab=VSS}
-T {weak pull-down while ICMP follows the rail, before any gate can drive PG. Minimum L, because the kit's longer and narrower devices leak more with ICMP resting near 45 mV at fast_hot} 2090 6120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4060 0 0 {name=MX2_2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4030 0 1 {name=l187 lab=S1_2}
+C {lab_pin.sym} 2020 4090 0 1 {name=l188 lab=S2_1}
+C {lab_pin.sym} 1980 4060 0 0 {name=l189 lab=TRIMB2}
+C {lab_pin.sym} 2020 4060 0 1 {name=l190 lab=VSS}
+T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 2090 4040 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4060 0 0 {name=MX2_3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 4030 0 1 {name=l191 lab=S1_3}
+C {lab_pin.sym} 3020 4090 0 1 {name=l192 lab=S2_1}
+C {lab_pin.sym} 2980 4060 0 0 {name=l193 lab=TRIM2}
+C {lab_pin.sym} 3020 4060 0 1 {name=l194 lab=VSS}
+T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 3090 4040 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4280 0 0 {name=MX3_0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4250 0 1 {name=l195 lab=S2_0}
+C {lab_pin.sym} 20 4310 0 1 {name=l196 lab=VP}
+C {lab_pin.sym} -20 4280 0 0 {name=l197 lab=TRIMB3}
+C {lab_pin.sym} 20 4280 0 1 {name=l198 lab=VSS}
+T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 90 4260 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4280 0 0 {name=MX3_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4250 0 1 {name=l199 lab=S2_1}
+C {lab_pin.sym} 1020 4310 0 1 {name=l200 lab=VP}
+C {lab_pin.sym} 980 4280 0 0 {name=l201 lab=TRIM3}
+C {lab_pin.sym} 1020 4280 0 1 {name=l202 lab=VSS}
+T {NMOS pass, the rail on its gate is well above the 0.35 V taps} 1090 4260 0 0 0.25 0.25 {}
+T {COMPARATOR} -100 4530 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4680 0 0 {name=MTL l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4650 0 1 {name=l203 lab=CS}
+C {lab_pin.sym} 20 4710 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} -20 4680 0 0 {name=l205 lab=VD}
+C {lab_pin.sym} 20 4680 0 1 {name=l206 lab=VSS}
+T {tail, one MT unit, I_ref/2} 90 4660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4680 0 0 {name=MI1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 4650 0 1 {name=l207 lab=O1B}
+C {lab_pin.sym} 1020 4710 0 1 {name=l208 lab=CS}
+C {lab_pin.sym} 980 4680 0 0 {name=l209 lab=ITHR}
+C {lab_pin.sym} 1020 4680 0 1 {name=l210 lab=VSS}
+T {input pair, small gates so the taps settle fast} 1090 4660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4680 0 0 {name=MI2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4650 0 1 {name=l211 lab=O1}
+C {lab_pin.sym} 2020 4710 0 1 {name=l212 lab=CS}
+C {lab_pin.sym} 1980 4680 0 0 {name=l213 lab=VP}
+C {lab_pin.sym} 2020 4680 0 1 {name=l214 lab=VSS}
+T {tap side on the high-impedance node, so O2 reads below at power-up} 2090 4660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 4680 0 0 {name=MPL1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 4710 0 1 {name=l215 lab=O1B}
+C {lab_pin.sym} 3020 4650 0 1 {name=l216 lab=VRAIL}
+C {lab_pin.sym} 2980 4680 0 0 {name=l217 lab=O1B}
+C {lab_pin.sym} 3020 4680 0 1 {name=l218 lab=VRAIL}
+T {load diode, 2/2 like MPL2 for matching} 3090 4660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4900 0 0 {name=MPL2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4930 0 1 {name=l219 lab=O1}
+C {lab_pin.sym} 20 4870 0 1 {name=l220 lab=VRAIL}
+C {lab_pin.sym} -20 4900 0 0 {name=l221 lab=O1B}
+C {lab_pin.sym} 20 4900 0 1 {name=l222 lab=VRAIL}
+T {matches MPL1} 90 4880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4900 0 0 {name=MPS l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 4930 0 1 {name=l223 lab=O2}
+C {lab_pin.sym} 1020 4870 0 1 {name=l224 lab=VRAIL}
+C {lab_pin.sym} 980 4900 0 0 {name=l225 lab=O1}
+C {lab_pin.sym} 1020 4900 0 1 {name=l226 lab=VRAIL}
+T {second stage, same size as the load} 1090 4880 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4900 0 0 {name=MNS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4870 0 1 {name=l227 lab=O2}
+C {lab_pin.sym} 2020 4930 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 1980 4900 0 0 {name=l229 lab=VD}
+C {lab_pin.sym} 2020 4900 0 1 {name=l230 lab=VSS}
+T {half the tail, so the second stage adds no offset} 2090 4880 0 0 0.25 0.25 {}
+T {REFERENCE GOOD} -100 5150 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5300 0 0 {name=MG l=18u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5270 0 1 {name=l231 lab=ICMP}
+C {lab_pin.sym} 20 5330 0 1 {name=l232 lab=VSS}
+C {lab_pin.sym} -20 5300 0 0 {name=l233 lab=VG}
+C {lab_pin.sym} 20 5300 0 1 {name=l234 lab=VSS}
+T {copy of the MT current raised by exp(I R_TG / n V_t), because its gate sits on the tap. I R_T / n V_t is set by R_T/R_B and ln 8, so it passes the I_ref/4 on ICMP at a fixed fraction of the final I_ref. A plain mirror of MT would pass while I_ref still rises with the rail} 90 5280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5300 0 0 {name=MHL l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 5330 0 1 {name=l235 lab=ICMP}
+C {lab_pin.sym} 1020 5270 0 1 {name=l236 lab=VRAIL}
+C {lab_pin.sym} 980 5300 0 0 {name=l237 lab=VRAIL}
+C {lab_pin.sym} 1020 5300 0 1 {name=l238 lab=VRAIL}
+T {off device, its leakage beats the MG leakage while the bias is off} 1090 5280 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 5300 0 0 {name=CH model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 5270 0 0 {name=l239 lab=VRAIL}
+C {lab_pin.sym} 2000 5330 0 0 {name=l240 lab=ICMP}
+T {24 fF, keeps ICMP with the rail on a fast ramp} 2040 5280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 5300 0 0 {name=MRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 5270 0 1 {name=l241 lab=GOOD}
+C {lab_pin.sym} 3020 5330 0 1 {name=l242 lab=VSS}
+C {lab_pin.sym} 2980 5300 0 0 {name=l243 lab=ICMP}
+C {lab_pin.sym} 3020 5300 0 1 {name=l244 lab=VSS}
+T {strong side, GOOD falls once ICMP passes about 0.15 V} 3090 5280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5520 0 0 {name=MRP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5550 0 1 {name=l245 lab=GOOD}
+C {lab_pin.sym} 20 5490 0 1 {name=l246 lab=VRAIL}
+C {lab_pin.sym} -20 5520 0 0 {name=l247 lab=ICMP}
+C {lab_pin.sym} 20 5520 0 1 {name=l248 lab=VRAIL}
+T {weak side, limits the current while ICMP is high} 90 5500 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 5520 0 0 {name=CG model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 5490 0 0 {name=l249 lab=GOOD}
+C {lab_pin.sym} 1000 5550 0 0 {name=l250 lab=VSS}
+T {24 fF, holds GOOD low while the rail rises} 1040 5500 0 0 0.25 0.25 {}
+T {OUTPUT LOGIC} -100 5770 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5920 0 0 {name=MBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5890 0 1 {name=l251 lab=BELOW}
+C {lab_pin.sym} 20 5950 0 1 {name=l252 lab=VSS}
+C {lab_pin.sym} -20 5920 0 0 {name=l253 lab=O2}
+C {lab_pin.sym} 20 5920 0 1 {name=l254 lab=VSS}
+T {minimum size, static} 90 5900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5920 0 0 {name=MBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 5950 0 1 {name=l255 lab=BELOW}
+C {lab_pin.sym} 1020 5890 0 1 {name=l256 lab=VRAIL}
+C {lab_pin.sym} 980 5920 0 0 {name=l257 lab=O2}
+C {lab_pin.sym} 1020 5920 0 1 {name=l258 lab=VRAIL}
+T {minimum size, static} 1090 5900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5920 0 0 {name=MAN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 5890 0 1 {name=l259 lab=ABOVE}
+C {lab_pin.sym} 2020 5950 0 1 {name=l260 lab=VSS}
+C {lab_pin.sym} 1980 5920 0 0 {name=l261 lab=BELOW}
+C {lab_pin.sym} 2020 5920 0 1 {name=l262 lab=VSS}
+T {minimum size, static} 2090 5900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 5920 0 0 {name=MAP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 5950 0 1 {name=l263 lab=ABOVE}
+C {lab_pin.sym} 3020 5890 0 1 {name=l264 lab=VRAIL}
+C {lab_pin.sym} 2980 5920 0 0 {name=l265 lab=BELOW}
+C {lab_pin.sym} 3020 5920 0 1 {name=l266 lab=VRAIL}
+T {minimum size, static} 3090 5900 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6140 0 0 {name=MQN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6110 0 1 {name=l267 lab=PGB}
+C {lab_pin.sym} 20 6170 0 1 {name=l268 lab=QN}
+C {lab_pin.sym} -20 6140 0 0 {name=l269 lab=ABOVE}
+C {lab_pin.sym} 20 6140 0 1 {name=l270 lab=VSS}
+T {NAND of ABOVE and GOOD, minimum size} 90 6120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 6140 0 0 {name=MQN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 6110 0 1 {name=l271 lab=QN}
+C {lab_pin.sym} 1020 6170 0 1 {name=l272 lab=VSS}
+C {lab_pin.sym} 980 6140 0 0 {name=l273 lab=GOOD}
+C {lab_pin.sym} 1020 6140 0 1 {name=l274 lab=VSS}
+T {NAND of ABOVE and GOOD, minimum size} 1090 6120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 6140 0 0 {name=MQP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 6170 0 1 {name=l275 lab=PGB}
+C {lab_pin.sym} 2020 6110 0 1 {name=l276 lab=VRAIL}
+C {lab_pin.sym} 1980 6140 0 0 {name=l277 lab=ABOVE}
+C {lab_pin.sym} 2020 6140 0 1 {name=l278 lab=VRAIL}
+T {NAND of ABOVE and GOOD, minimum size} 2090 6120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 6140 0 0 {name=MQP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 6170 0 1 {name=l279 lab=PGB}
+C {lab_pin.sym} 3020 6110 0 1 {name=l280 lab=VRAIL}
+C {lab_pin.sym} 2980 6140 0 0 {name=l281 lab=GOOD}
+C {lab_pin.sym} 3020 6140 0 1 {name=l282 lab=VRAIL}
+T {NAND of ABOVE and GOOD, minimum size} 3090 6120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6360 0 0 {name=MON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6330 0 1 {name=l283 lab=PG}
+C {lab_pin.sym} 20 6390 0 1 {name=l284 lab=VSS}
+C {lab_pin.sym} -20 6360 0 0 {name=l285 lab=PGB}
+C {lab_pin.sym} 20 6360 0 1 {name=l286 lab=VSS}
+T {output driver, wider than the logic for the PG load} 90 6340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 6360 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 6390 0 1 {name=l287 lab=PG}
+C {lab_pin.sym} 1020 6330 0 1 {name=l288 lab=VRAIL}
+C {lab_pin.sym} 980 6360 0 0 {name=l289 lab=PGB}
+C {lab_pin.sym} 1020 6360 0 1 {name=l290 lab=VRAIL}
+T {output driver, wider than the logic for the PG load} 1090 6340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 6360 0 0 {name=MPD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 6330 0 1 {name=l291 lab=PG}
+C {lab_pin.sym} 2020 6390 0 1 {name=l292 lab=VSS}
+C {lab_pin.sym} 1980 6360 0 0 {name=l293 lab=ICMP}
+C {lab_pin.sym} 2020 6360 0 1 {name=l294 lab=VSS}
+T {weak pull-down while ICMP follows the rail, before any gate can drive PG. Minimum L, because the kit's longer and narrower devices leak more with ICMP resting near 45 mV at fast_hot} 2090 6340 0 0 0.25 0.25 {}
