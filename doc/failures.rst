@@ -21,14 +21,14 @@ With no RF each rectifier stage is a cross-coupled latch. A DC solution, or a tr
 zero, sits on its symmetric point, where the rectifier draws about 0.5 uA at fast_hot instead of
 the 15 to 30 nA of the resolved state, and where its incremental conductance is negative. This
 made idle overstate the rail current and stalled the operating points of the loop and trim
-benches. An earlier version of this note said that any imbalance resolves the latch within about 0.1 us,
-which no run had shown. latch_resolve now measures it on the core with RF at ground and the
-rail held at 1.0 V, from a 1 fC kick to stage 1: 0.20 us from 10 mV to 100 mV of imbalance at
-fast_hot (``signoff sim signoff/harvest.toml latch_resolve --corner fast_hot``, commit dcd04dc),
-and 2.2 us to settle. At tt the same step took 5.1 us (commit d53d3e3), and at slow_cold, where the symmetric
-point draws about 2 nA, the kick does not reach 10 mV within 20 us. Benches with no RF now
-start the stages on their resolved side (``.nodeset`` for DC, a 10 mV ``.ic`` step a stage for
-transients from zero).
+benches. An earlier version of this note said that any imbalance resolves the latch within about
+0.1 us, which no run had shown. latch_resolve now measures it on the core with RF at ground and
+the rail held at 1.0 V, from a 1 fC kick to stage 1: 0.20 us from 10 mV to 100 mV of imbalance
+at fast_hot (``signoff sim signoff/harvest.toml latch_resolve --corner fast_hot``, commit
+dcd04dc), and 2.2 us to settle. At tt the same step took 5.1 us (commit d53d3e3), and at
+slow_cold, where the symmetric point draws about 2 nA, the kick does not reach 10 mV within 20
+us. Benches with no RF now start the stages on their resolved side (``.nodeset`` for DC, a 10 mV
+``.ic`` step a stage for transients from zero).
 
 Loop bench operating point
 --------------------------
@@ -151,3 +151,54 @@ The L-match was solved on the schematic's pins, 7.68 kohm in parallel with 0.123
 0.189 pF), and the same match then passed only 49.7 % of the available power out of the port
 and delivered 27.6 % at the pins (rf_steady at tt, -16 dBm into 100 kohm, commit 0fd9b7e). The
 match is now solved on the extracted core.
+
+Cold start held at 0.35 V by CC
+-------------------------------
+
+With CC at over twenty clamp-gate capacitances, the clamp gate followed the rail one to one
+while the amplifier was still off, so a cold start at -10 dBm stopped at a 0.35 V rail with
+34 uA in the clamp, and the reference never started (startup at tt on the schematic, commit
+c2f7d9e: 0.36 V after 20 us). A PMOS that lifted N1 to turn MN2 on could not do so at that rail,
+where MN1's diode held N1 at 0.12 V. An inverter on EN now drives MGD, an NMOS from the gate to
+VSS whose gate is the rail itself until reference good; 1.5 us into the same start the gate
+sits at 9 mV and the rail passes 0.46 V (commit 30958f1). With the gate held low, nothing
+bounds the rail until reference good, and the same run on the schematic reached 1.63 V at
+6 us with reference-good still low. This is open, and startup_rail_max stands in
+signoff/pending.
+
+Power-good divider behind a rising rail
+---------------------------------------
+
+whole at slow_cold ended its 6 us with PG low. With the rail forced from 0.85 V to 1.15 V at
+80 mV/us and no RF, the 30 Mohm rhigh divider's own capacitance held its taps about 3 us behind
+the rail: the selected tap was 17 % below its ratio at the end of the ramp, and PG rose 1.6 us
+after the rail had stopped. V_T also rose 39 mV on the ramp, about 18 mV of it through the
+limiter pair's gates and most of the rest from I_ref following the rail. CSU, a 0.66 pF cmim
+from the rail to the top of the divider, keeps the tap within 2.2 % of its ratio on the same
+ramp, and PG rose at 1.077 V (schematic, commit 306cedc). It is sized a little under exact
+tracking, because at 0.8 pF the tap ran ahead of its ratio and could trip early.
+
+Trim search at the passive crossings
+------------------------------------
+
+At ss with bcs passives the end codes trip outside the 0.55 to 1.25 V sweep, and the code
+search that rf_steady, loop, startup, whole and limiter_step share raised on them, while pg_trim
+passed them over. It now passes them over too (commit 1270858).
+
+Steady-state bracket inside the simulator's noise
+-------------------------------------------------
+
+At ss with bcs passives at 70 C and -10 dBm the clamp held the rail within 10 uV while the
+capacitor current flipped between -65 and +47 nA from run to run, so no two runs gave a slope
+and rf_steady ended after 20 runs with the rail error unknown. Two near runs of opposite sign
+now bound the rail error by their distance; the same case then settled at 1.2253 V in 8 runs
+(extracted core, commit 56f88d5).
+
+Loop margin on the extracted core
+---------------------------------
+
+The loop with 10 nF and 5 uA in the clamp crossed at 2.8 kHz with 47.0 deg at fast_hot on the
+schematic and 45.0 deg on the extracted core. There the crossing is set by the clamp's gm over
+C_store and the phase by the zero that CC makes with the amplifier, so a smaller tail (a 3/4
+ILIM copy) moved it by only 0.4 deg, while CC at 55 um gave 48.9 deg and at 60 um 52.1 deg on
+the schematic and 51.5 deg on the extraction (commit 8bf7a24).

@@ -69,7 +69,7 @@ def netlist_is_flat():
 
 
 def run(deck, folder, name, timeout=3600, transient_op_ok=False):
-    """Run one batch deck in folder; return the log text or raise.
+    """Run one batch deck in folder; return its output, stdout and then stderr, or raise.
 
     transient_op_ok lets an operating point that ngspice found by its pseudo-transient
     fallback stand, for sweeps whose measure checks the state it starts from.
@@ -78,15 +78,21 @@ def run(deck, folder, name, timeout=3600, transient_op_ok=False):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
+    error_path = folder / f"{name}.err"
     deck_path.write_text(localize(deck, netlist_is_flat()))
-    with open(log_path, "w") as log:
+    # The kit's OSDI models write warnings to stderr mid-line, so the two streams go to two
+    # files; in one file they split the figures that ngspice prints.
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         try:
             proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=timeout)
+                                  stderr=errors, timeout=timeout)
         except subprocess.TimeoutExpired as exc:
             raise SimulationError(f"{deck_path} timed out after {timeout} s") from exc
     text = log_path.read_text(errors="replace")
     check_log(text, str(log_path), transient_op_ok)
+    error_text = error_path.read_text(errors="replace")
+    check_log(error_text, str(error_path), transient_op_ok)
+    text = text + "\n" + error_text
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} on {deck_path}")
     return text
