@@ -53,7 +53,7 @@ Every row of the specification and the project's own rows, as the last whole sig
 Figures from the sign-off run of .ci/run on a fresh clone of commit d91355e, 2026-12-25 (signoff run signoff/harvest.toml, 1641 s for the spec check on 8 cores, 1663 s for the whole of CI).
 <!-- results end -->
 
-@AREA@
+The drawn core (three rectifier stages with their coupling and hold caps, and the limiter) measures 478.0 by 61.2 um, 29255 um2, from the bounding box of build/core.gds (core.area_um2 of `signoff run signoff/core.toml`, commit 0414ad3). doc/core_layout.png shows it.
 
 ## Set-up and use
 
