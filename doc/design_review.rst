@@ -182,8 +182,11 @@ each case, with its result.
      - Risks every RF row
      - The amplitude step follows the power law measured between the last two runs, and the
        pre-charge bracket takes only runs near the target power.
-     - The -22 dBm stretch row prints a figure at every corner in CI, and the held-out case in
-       tests/test_steady.py passes without its xfail mark.
+     - The held-out case in tests/test_steady.py passes without its xfail mark, and the -22 dBm
+       stretch row converged at tt and slow_cold on the extracted core. At fast_hot the first
+       run, pre-charged to 1.22 V above the rail's rest point, delivered negative power and the
+       search stopped (fresh-clone CI run of commit b9748c1, stopped before its end), so that
+       corner is open; the stretch row gates nothing.
    * - T1
      - With the knee at 1.25 V, trim errors reach the knee 1.39 times larger and the worst
        sample at 70 C clamps at about 1.32 V.
@@ -198,7 +201,10 @@ each case, with its result.
      - No stack. The amplifier's output is high-impedance until reference-good, and the cmim
        from the rail bounds the clamp gate.
      - startup runs at tt, slow_cold and fast_hot and prints vrail_max_v (row
-       startup_rail_max).
+       startup_rail_max). Open: with CC at over twenty gate capacitances the gate followed the
+       rail and held a cold start at 0.35 V, and with the gate held low until reference good
+       (MGD) the rail reached 1.63 V at 6 us on the schematic at tt (doc/failures.rst). The row
+       stands in signoff/pending until a backstop near 1.3 V is designed.
    * - T3
      - A cmim alone leaves 140 to 230 mV of overshoot charging 1 nF at -10 dBm, and an
        error-driven tail alone leaves 5 to 15 deg at 10 nF.
