@@ -202,3 +202,22 @@ schematic and 45.0 deg on the extracted core. There the crossing is set by the c
 C_store and the phase by the zero that CC makes with the amplifier, so a smaller tail (a 3/4
 ILIM copy) moved it by only 0.4 deg, while CC at 55 um gave 48.9 deg and at 60 um 52.1 deg on
 the schematic and 51.5 deg on the extraction (commit 8bf7a24).
+
+MGD's leakage against the loop margin
+-------------------------------------
+
+MGD, the clamp-gate pull-down that the cold start needs, leaks at ff and 70 C into the
+amplifier's output, which carries a few nanoamps. The limiter then regulated 40 mV higher at
+fast_hot (a 1.240 V rail at 5 uA against 1.199 V), and the loop with 10 nF at 5 uA fell from
+51.5 deg to 32.6 deg at fast_hot, 33.7 deg at ff with wcs passives at 70 C and 43.4 deg at tt
+and 70 C (fresh-clone CI run of commit b9748c1). This is open: a longer MGD, or a pull-down
+that is cut off harder in operation, is the planned fix, and it must be checked against the
+cold start again.
+
+Steady-state search started above the rail's rest point
+-------------------------------------------------------
+
+With the first pre-charge at 1.22 V, the -22 dBm search at fast_hot began above the rail's rest
+point, so the rail fed power back into the source and the first run delivered -0.84 uW, which
+the search treats as a failure (same run). The stretch row gates nothing; a start below the
+knee, or a lower pre-charge after such a run, is the planned fix.
