@@ -38,6 +38,111 @@ Each row carries the limit of the specification row or project row that it stand
 rf_steady runs at -10 dBm into 1 Mohm at the three ss crossings only, where the clamp is
 weakest. The table is written by ``make results`` from the run's spec/table.md.
 
+The core in every run is its extraction with the fingers merged, while bias and pgood are
+still schematics, and signoff names a row's source "schematic" whenever any block of its bench
+is one. The rows with 20 samples draw them at tt_cold only, because signoff samples at the
+typical corner unless a row names its corners; the other crossings run the nominal sample, and
+this stands in signoff/pending. The loop gives no figure: it misses 45 deg at ff with wcs
+passives and at tt, both at 70 C, and its feed sweep fails at ss with bcs passives at 70 C
+(doc/failures.rst).
+
 .. results start
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Source
+     - Status
+   * - Rail at -10 dBm into 1 Mohm (clamped), the specification's limit
+     - at most 1.3
+     - 1.2395
+     - V
+     - ss_bcs_hot prf_dbm=-10 rload=1000000
+     - schematic
+     - met
+   * - Power-good rising threshold after trim, over mismatch, the specification's limit
+     - at least 0.85, at most 0.95
+     - 0.885
+     - V
+     - tt_cold sample 3
+     - schematic
+     - met
+   * - Trim code that the 27 C search picks, two codes inside either end over mismatch
+     - at least 2, at most 13
+     - 9
+     -  
+     - tt_cold sample 5
+     - schematic
+     - met
+   * - Power-good hysteresis, the specification's limit
+     - at least 50, at most 120
+     - 80
+     - mV
+     - ff_cold
+     - schematic
+     - met
+   * - Rail at the first rise of power-good during the 10 us ramp, the specification's limit
+     - at least 0.8
+     - 1.1162
+     - V
+     - ff_wcs_hot
+     - schematic
+     - met
+   * - Power-good high after the end of the ramp, the specification's limit
+     - at most 20
+     - 5.7737
+     - us
+     - ss_bcs_cold
+     - schematic
+     - met
+   * - Reference current 20 us after the ramp, the specification's limit
+     - at least 10
+     - 20.346
+     - nA
+     - ff_wcs_cold
+     - schematic
+     - met
+   * - Rail current with no RF at 1.0 V, the specification's typical limit held at the crossings
+     - at most 0.5
+     - 0.46942
+     - uA
+     - ff_wcs_hot
+     - schematic
+     - met
+   * - Core rail current at 0.95 V with the reference running, the plan's budget
+     - at most 0.25
+     - 0.22181
+     - uA
+     - tt_cold sample 6
+     - schematic
+     - met
+   * - Core rail current at 1.3 V with the reference running, the plan's budget
+     - at least 80
+     - 571.09
+     - uA
+     - tt_cold sample 12
+     - schematic
+     - met
+   * - Rail where the clamp takes 1 uA at the trimmed code, at 0 and 70 C, the project row
+     - at least 1.1, at most 1.285
+     - 1.263
+     - V
+     - tt_cold sample 12
+     - schematic
+     - met
+   * - Shunt limiter loop phase margin while clamping, the specification's limit
+     - at least 45
+     - none
+     - deg
+     - none
+     - none
+     - not measured
+
+Figures from the sign-off run of .ci/run on a fresh clone of commit 96efedc, 2026-12-25 (signoff run -j 3 signoff/crossings.toml, SIGNOFF OPEN).
 
 .. results end
