@@ -1,6 +1,17 @@
 CPU time
 ========
 
+The tables below are still those of the schematic run of commit c72b4cf. Since then the core
+is simulated from its extraction, which slows every run that holds it. A 60-cycle RF transient
+at tt took 13.5 s on Magic's extraction, 7.1 s with its fingers merged (layout/reduce.py), and
+about 5 s on the schematic (by-hand runs, commit 2a1fa7d). A cold start on the merged
+extraction reaches PG about 7.6 us in at tt and runs about 25 minutes, against 17 minutes on
+the schematic. In the fresh-clone CI run of commit 96efedc the crossings (on three cores) and
+the core ended within 15 minutes, while harvest.toml started its cold starts only after its
+RF searches, about 20 minutes in, so the run took about an hour on 8 cores. Its summed core
+time was not read before this note was written, and the 3 core-hour budget is not shown to
+hold.
+
 The figures below come from the run folders of the sign-off run that ``.ci/run`` made on a
 fresh clone of commit c72b4cf on 2026-12-25, on an 8-core machine, read by ``make cpu``
 (harvest/cpu_report.py). A run's time is taken from the file stamps of its folder, from the
