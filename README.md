@@ -15,6 +15,8 @@ wellspring-harvest is the RF energy-harvesting front end of a battery-free impla
 
 Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist (Source says extracted); bias and pgood are still schematics, and the model is not built. signoff names a row's source "schematic" whenever any block of its bench is a schematic, so rows that simulate the extracted core together with bias or pgood say schematic. The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
 
+The table below is still that of the run of commit d91355e, before the shunt limiter and the drawn core, because the fresh-clone CI run of commit 96efedc had not finished its main configuration when this was written; doc/crossings.rst holds that run's crossings, and signoff/pending the rows it left open.
+
 <!-- results start -->
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
