@@ -40,7 +40,8 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
     The amplitude follows the power law measured between the last two runs, because on a
     clamped rail delivered power grows as the fourth power of the source and a square-law
     step rings. The pre-charge is a bracketed root search on the capacitor current, and
-    only points run near the target power bound the bracket. Returns the converged point
+    only points run near the target power bound the bracket. While no run has delivered
+    power, each run starts `step_v` lower. Returns the converged point
     and every point run; raises SearchError when the count runs out.
     """
     if target_w <= 0 or amplitude <= 0:
@@ -49,8 +50,16 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
     rail = min(max(precharge, low), high)
     exponent = 2.0
     history = []
+    backed_off = None
     for _ in range(iterations):
         point = simulate(amplitude, rail)
+        if point.delivered_w <= 0 and not history and rail > low:
+            # A pre-charge above the rest point feeds power back into the source. Such a run
+            # says nothing about the power law, so it stays out of the history and the next
+            # run starts lower.
+            backed_off = point
+            rail = max(low, rail - step_v)
+            continue
         history.append(point)
         if point.delivered_w <= 0:
             raise SearchError(f"delivered power is {point.delivered_w:g} W, not positive")
@@ -65,6 +74,9 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
         exponent = _power_law(history, exponent, exponent_range)
         amplitude = point.amplitude * (target_w / point.delivered_w) ** (1.0 / exponent)
         rail = _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high)
+    if not history:
+        raise SearchError(f"delivered power is {backed_off.delivered_w:g} W at every pre-charge "
+                          f"down to {rail:g} V")
     last = history[-1]
     implied = "unknown" if last.rail_error_v is None else f"{1e3 * last.rail_error_v:.2f} mV"
     raise SearchError(f"no steady state within {iterations} runs: power error "

@@ -147,3 +147,27 @@ def test_same_sign_runs_give_no_bound():
 
     with pytest.raises(SearchError):
         search(simulate, 1e-6, amplitude=0.1, precharge=1.0, iterations=4)
+
+
+def test_start_above_the_rest_point_backs_off():
+    # far above its rest point the rectifier takes power back from the rail
+    base = thevenin(open_per_volt=6.0, rload=1e6)
+
+    def simulate(amplitude, precharge):
+        point = base(amplitude, precharge)
+        if precharge > 12.0 * amplitude:
+            point.delivered_w = -abs(point.delivered_w)
+        return point
+
+    point, history = search(simulate, 4e-6, amplitude=0.025, precharge=1.22)
+    assert point.rail_v < 6.0 * point.amplitude
+    assert abs(point.rail_v - settled_rail(base, point.amplitude)) <= 1.5e-3
+    assert all(p.delivered_w > 0 for p in history)
+
+
+def test_no_delivered_power_at_any_precharge_fails():
+    def simulate(amplitude, precharge):
+        return Point(amplitude, precharge, -1e-6, 0.0, 1e-6, 0.0, precharge)
+
+    with pytest.raises(SearchError, match="every pre-charge"):
+        search(simulate, 4e-6, amplitude=0.025, precharge=1.22, iterations=5)
