@@ -17,7 +17,6 @@ set lim(MPA) {1 1 4}
 set lim(MC) {4 1 4}
 set lim(MGD) {2 0.5 1}
 set lim(CC) 60
-set lim(CG) 75                  ;# schematic side, drawn at CC's height with the same area
 set lim(MTN) {0.3 0.13 1}
 set lim(MTP) {0.6 0.13 1}
 set lim(MX) {0.5 0.13 1}
@@ -183,12 +182,11 @@ set y_cap 20.5
 set y_rfp [expr {$y_cap + $cap_cell + 3.0}]
 set stage_width [expr {2 * $cap_cell + $cap_gap}]
 
-# Magic's generator stops at 30 um a side unless told otherwise, so wider bounds are passed in.
-# Every cap here stays within the kit's 5625 um2 for one MIM (MIM.g), CG exactly at it.
-proc mim {name x y {size 25.82} {height ""}} {
-    if {$height eq ""} { set height $size }
+# Magic's generator stops at 30 um a side unless told otherwise, well under the kit's own
+# bound of 5625 um2 for one MIM (MIM.g), so the bound is passed in.
+proc mim {name x y {size 25.82}} {
     place $x $y
-    magic::gencell sg13g2::cap_cmim $name w $size l $height wmax 100 lmax 75 doports 0
+    magic::gencell sg13g2::cap_cmim $name w $size l $size wmax 75 lmax 75 doports 0
 }
 
 # Top plate down to a bus on Metal4, on a 2 um TopMetal1 strap.
@@ -318,10 +316,9 @@ for {set x [expr {$left + 0.5}]} {$x < $right} {set x [expr {$x + 5.0}]} {
 # LIMITER
 # Local x from the limiter's left edge. Columns from the left: the amplifier and bias block
 # followed by the clamp and adaptive-tail NMOS, with CC over the amplifier and RBOT beside it,
-# then the trim inverters and the pass tree under RS15 to RS1, and RTOP at full height. CG
-# covers the right end of RBOT, the inverters, the tree, RS15 to RS1 and the left of RTOP.
-# Tracks on Metal4 run right from the amplifier along the bottom. The array at carries
-# positions from one part to the next.
+# then the trim inverters and the pass tree under RS15 to RS1, and RTOP at full height. Tracks
+# on Metal4 run right from the amplifier along the bottom. The array at carries positions from
+# one part to the next.
 
 set rpitch 0.7          ;# rhigh stripe pitch
 set rgap 1.3            ;# poly gap between resistors, wide enough for their own implant blocks
@@ -556,8 +553,7 @@ proc amplifier {} {
 # CLAMP, ADAPTIVE TAIL AND ENABLE NMOS
 # In a row after the amplifier. CC covers the amplifier, and RBOT sits above the rest of it
 # and the clamp. MGD and MIN fill the room under RBOT, their gates rising on Metal1 first because
-# a contact stack on a 0.5 um gate would crowd its S/D contacts. MGD's source crosses the
-# substrate tie on Metal2 to reach GB below the row.
+# a contact stack on a 0.5 um gate would crowd its S/D contacts.
 
 proc clamp {} {
     global lim y_tie y_vout y_rfp at
@@ -570,9 +566,7 @@ proc clamp {} {
         mos n xlim_$name $nd $wd $ld $c $y
         set yd [diff_at 1 $y]
         set yg [gate_at 1 $wd $y]
-        if {$name ne "mgd"} {
-            for {set k 0} {$k <= $nd} {incr k 2} { vline m1 [column $c $nd $ld $k] $y_tie $yd }
-        }
+        for {set k 0} {$k <= $nd} {incr k 2} { vline m1 [column $c $nd $ld $k] $y_tie $yd }
         set xd [column $c $nd $ld 1]
         switch $name {
             mn4 {
@@ -599,12 +593,6 @@ proc clamp {} {
                 hline m1 $xd [expr {$c + 1.15}] $yd 0.13
                 riser [expr {$c + 1.0}] $yd 1 $at(track_G) 4
                 track $x_gate [expr {$c + 1.0}] $at(track_G)
-                set at(x_gb) [column $c $nd $ld 0]
-                set at(y_gb) [expr {$y_tie - 1.7}]
-                vline m1 $at(x_gb) [expr {$y_tie + 0.55}] $yd
-                square via1 $at(x_gb) [expr {$y_tie + 0.7}] 0.3
-                vline m2 $at(x_gb) [expr {$y_tie + 0.85}] $at(y_gb)
-                stack $at(x_gb) $at(y_gb) 2 6
             }
             min {
                 vline m1 $c $yg [expr {$yg + 0.9}]
@@ -626,18 +614,6 @@ proc clamp {} {
     set x_rail -2.5
     stack $x_rail $y_vout 4 6
     rect m6 [expr {$x_rail - 0.85}] [expr {$y_vout - 1.0}] 1.5 [expr {$y_vout + 1.0}]
-
-    # CG right of MGD. A 75 um square would not fit the core's height, so it is drawn at CC's
-    # height and the schematic's area, which is what LVS compares. The top plate takes GB from
-    # the stack under MGD on TopMetal1, and the bottom plate on VSS shields the divider below.
-    # It reaches the substrate tie through contact stacks at a few clear points.
-    set height $lim(CC)
-    set width [snap5 [expr {$lim(CG) * $lim(CG) / double($height)}]]
-    set x_cg [expr {$at(x_gb) + 1.6}]
-    mim xlim_cg $x_cg [expr {$y_rfp + 1.0 - $size}] $width $height
-    rect m6 [expr {$at(x_gb) - 0.85}] [expr {$at(y_gb) - 0.85}] [expr {$x_cg + 2.0}] [expr {$at(y_gb) + 0.85}]
-    foreach dx {8 28 48 68 88} { stack [expr {$x_cg + $dx}] $y_tie 1 5 }
-    set at(cg_right) [expr {$x_cg + $width + 1.2}]
 
     # RBOT right of CC, above the amplifier's well
     set at(rbot) [expr {$size + 1.0}]
@@ -777,7 +753,7 @@ proc limiter {} {
     clamp
     divider
     track [expr {$::rail_from - $::ox}] $::at(right) $::y_vout
-    return [expr {max($::at(right), $::at(cg_right))}]
+    return $::at(right)
 }
 
 set rail_from [lindex $spans 2 1]
