@@ -29,7 +29,6 @@ DEFAULTS = {
     "clamp_l": 1,
     "clamp_fingers": 4,
     "cc_side_um": 60,
-    "cg_side_um": 75,    # bottom of the gate divider with CC before reference good
 }
 
 
@@ -71,8 +70,8 @@ def limiter(p):
     pm("MEZ", "Z", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the adaptive tail off until reference good")
     pm("MIP", "ENB", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "ENB is the rail until reference good")
     n("MIN", "ENB", "EN", "VSS", "VSS", 0.5, 0.5, 1, "inverter pull-down, no static current")
-    n("MGD", "G", "ENB", "GB", "VSS", 2, 0.5, 1,
-      "joins CG to the clamp gate until reference good; off, it leaks only into CG")
+    n("MGD", "G", "ENB", "VSS", "VSS", 2, 0.5, 1,
+      "holds the clamp gate low until reference good, against CC's share of the rising rail")
 
     g.section("INPUT PAIR")
     w, l = p["pair_w"], p["pair_l"]
@@ -99,10 +98,6 @@ def limiter(p):
     side = p["cc_side_um"]
     sh.cap(*g.next(), "CC", "VRAIL", "G", side,
            f"{1.5 * side * side / 1000:.2f} pF, over 20 clamp gates, zero of the loop and fast rises to G")
-    bottom = p["cg_side_um"]
-    sh.cap(*g.next(), "CG", "GB", "VSS", bottom,
-           f"{1.5 * bottom * bottom / 1000:.2f} pF, with CC holds G near 0.38 of the rail until reference good,"
-           " so the clamp bounds a fast cold start near 1.1 V")
 
     g.section("DIVIDER")
     rtot = p["rdiv_ohm"]
