@@ -184,8 +184,13 @@ def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high
     loose = [p for p in history if abs(p.power_error(target_w)) <= 4 * power_window]
     for usable in (near, loose):
         bracket = _bracket(usable, history)
-        if bracket is not None:
-            return bracket
+        if bracket is None:
+            continue
+        if usable is loose and abs(bracket - point.precharge) < 1e-5:
+            # a loose point can pin the bracket onto the last pre-charge, where no near run
+            # gives a slope or a bound, so the rail steps off it instead
+            break
+        return bracket
     if point not in loose:
         # far from the target power the rail's rest point is unknown, so the rail is held
         # while the amplitude moves, which also gives the power law

@@ -15,7 +15,7 @@ set lim(MN4) {0.5 2 1}          ;# MN4 and MN5
 set lim(MPZ) {1 1 1}
 set lim(MPA) {1 1 4}
 set lim(MC) {4 1 4}
-set lim(MGD) {2 0.5 1}
+set lim(MGD) {0.5 4 1}
 set lim(CC) 60
 set lim(MTN) {0.3 0.13 1}
 set lim(MTP) {0.6 0.13 1}

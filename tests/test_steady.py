@@ -171,3 +171,16 @@ def test_no_delivered_power_at_any_precharge_fails():
 
     with pytest.raises(SearchError, match="every pre-charge"):
         search(simulate, 4e-6, amplitude=0.025, precharge=1.22, iterations=5)
+
+
+def test_loose_point_does_not_pin_the_precharge():
+    from harvest.steady import _next_rail
+
+    target = 6.31e-6
+    rail = 1.1896
+    loose = Point(0.0805, rail + 4e-6, 5.95e-6, -50e-9, 1.19e-6, 0.0, rail)
+    near = [Point(0.0814, rail, 6.31e-6, 200e-9, 1.19e-6, 0.0, rail) for _ in range(3)]
+    history = [loose] + near
+    nxt = _next_rail(history, near, target, 0.05, 0.15, 0.005, 0.05, 1.6)
+    assert abs(nxt - rail) >= 0.005
+    assert nxt > rail

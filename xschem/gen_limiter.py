@@ -29,6 +29,7 @@ DEFAULTS = {
     "clamp_l": 1,
     "clamp_fingers": 4,
     "cc_side_um": 60,
+    "gate_hold": [0.5, 4],  # MGD, long so that its off-state leakage stays well under the amplifier's output
 }
 
 
@@ -70,7 +71,8 @@ def limiter(p):
     pm("MEZ", "Z", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the adaptive tail off until reference good")
     pm("MIP", "ENB", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "ENB is the rail until reference good")
     n("MIN", "ENB", "EN", "VSS", "VSS", 0.5, 0.5, 1, "inverter pull-down, no static current")
-    n("MGD", "G", "ENB", "VSS", "VSS", 2, 0.5, 1,
+    hold_w, hold_l = p["gate_hold"]
+    n("MGD", "G", "ENB", "VSS", "VSS", hold_w, hold_l, 1,
       "holds the clamp gate low until reference good, against CC's share of the rising rail")
 
     g.section("INPUT PAIR")

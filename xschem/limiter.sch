@@ -51,7 +51,7 @@ C {lab_pin.sym} 1020 250 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 980 220 0 0 {name=l23 lab=EN}
 C {lab_pin.sym} 1020 220 0 1 {name=l24 lab=VSS}
 T {inverter pull-down, no static current} 1090 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 220 0 0 {name=MGD l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 220 0 0 {name=MGD l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 190 0 1 {name=l25 lab=G}
 C {lab_pin.sym} 2020 250 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 1980 220 0 0 {name=l27 lab=ENB}
