@@ -26,14 +26,14 @@ cstore vrail 0 100p
 .save v(vrail) v(pg)
 .tran 50p 20u 0 52p uic
 .control
-* The run stops 3 us after PG rises, by which time the clamp has caught the rail, because
-* the RF transient costs about a minute a microsecond. Without PG it runs to 20 us.
+* The RF transient costs about three minutes a microsecond on the extracted core, so the run
+* stops 1 us after PG rises, long enough to see PG hold. Without PG it runs to 20 us.
 stop when v(pg) > 0.5
 run
 let tpg = time[length(time) - 1]
 delete all
 if tpg < 19.9u
-  let tend = tpg + 3u
+  let tend = tpg + 1u
   stop when time > $&tend
   resume
 end

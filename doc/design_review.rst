@@ -169,7 +169,9 @@ each case, with its result.
      - The loop is fed through the rectifier's output resistance and broken at the clamp gate.
      - harvest/loop.py breaks the loop at the clamp gate with a Tian probe, fed through 137 kohm
        from 8.7 V (the rectifier at -10 dBm at tt). Worst case 10 nF at 5 uA: 51.5 deg at
-       fast_hot on the extracted core after CC was widened to 60 um (commit 8bf7a24).
+       fast_hot on the extracted core after CC was widened to 60 um (commit 8bf7a24), then
+       32.6 deg once MGD came in, and 45.5 deg with MGD at 0.5/4 (commit 9f7c800). Every
+       crossing gave at least 50.8 deg.
    * - D6
      - At -10 dBm the largest terminal voltage in the core was 1.393 V against the kit's 1.6 V
        for sg13_lv devices, and no bench watches node peaks.
@@ -184,9 +186,9 @@ each case, with its result.
        pre-charge bracket takes only runs near the target power.
      - The held-out case in tests/test_steady.py passes without its xfail mark, and the -22 dBm
        stretch row converged at tt and slow_cold on the extracted core. At fast_hot the first
-       run, pre-charged to 1.22 V above the rail's rest point, delivered negative power and the
-       search stopped (fresh-clone CI run of commit b9748c1, stopped before its end), so that
-       corner is open; the stretch row gates nothing.
+       run, pre-charged above the rail's rest point, delivered negative power and the search
+       stopped. The search now starts lower after such a run and steps off a pre-charge that a
+       loosely matched run pins, and fast_hot settled at 1.2024 V (commit 9f7c800).
    * - T1
      - With the knee at 1.25 V, trim errors reach the knee 1.39 times larger and the worst
        sample at 70 C clamps at about 1.32 V.
@@ -201,10 +203,11 @@ each case, with its result.
      - No stack. The amplifier's output is high-impedance until reference-good, and the cmim
        from the rail bounds the clamp gate.
      - startup runs at tt, slow_cold and fast_hot and prints vrail_max_v (row
-       startup_rail_max). Open: with CC at over twenty gate capacitances the gate followed the
-       rail and held a cold start at 0.35 V, and with the gate held low until reference good
-       (MGD) the rail reached 1.63 V at 6 us on the schematic at tt (doc/failures.rst). The row
-       stands in signoff/pending until a backstop near 1.3 V is designed.
+       startup_rail_max). Open after three attempts (doc/failures.rst): with CC at over twenty
+       gate capacitances the gate followed the rail and held a cold start at 0.35 V; with the
+       gate held low until reference good (MGD) the rail reached 2.186 V at tt (fresh-clone CI
+       run of commit 96efedc); and a switched cmim divider on the gate, reviewed below, locks
+       a weak input up at fast_hot. The row stands in signoff/pending.
    * - T3
      - A cmim alone leaves 140 to 230 mV of overshoot charging 1 nF at -10 dBm, and an
        error-driven tail alone leaves 5 to 15 deg at 10 nF.
@@ -231,3 +234,82 @@ each case, with its result.
      - ramp prints vt_at_good_v and vrail_at_good_v: reference-good with V_T at 0.458 V (final
        0.363 V) and a 1.108 V rail at tt, 0.384 V (final 0.392 V) and 1.185 V at slow_cold,
        0.407 V (final 0.350 V) and 0.756 V at fast_hot (commit dd79135).
+
+
+Review of the switched divider on the clamp gate
+------------------------------------------------
+
+To bound the rail before reference good, MGD was made to join a cmim CG of 8.4 pF to the clamp
+gate, so that CC, CG and the gate held the gate at about 0.38 of the rail. A reviewer with only
+the specification and the changed plan worked cases through it from the kit's device models
+before the change was kept. The clamp was described to the reviewer as 64/1, four times its
+drawn 16/1, so the review's held rails read about 0.15 V low, which does not change a finding.
+The change was withdrawn (commit 95ef2a8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A divider holds the gate at one share of the rail at any current, so a weak input is
+       held low before reference good: 0.35 to 0.53 V at -19 dBm at the fast and hot corners,
+       where the reference does not start.
+     - Blocks the cold start at -19 dBm
+     - Withdraw the divider. No one share serves both ends (S2).
+     - By-hand run on the schematic with a 5 uA feed at ff and 70 C: the rail stopped at 0.47 V
+       and reference good did not rise within 40 us. On the extracted core the divider held
+       the -10 dBm start at tt to 0.866 V (startup, commit cec3008).
+   * - S2
+     - Holding 1.25 V at ss and 0 C with 100 uA needs a share of at least 0.27, and letting
+       15 uA reach 0.6 V at ff and 70 C needs at most 0.21.
+     - Blocks a resized CG
+     - None with a fixed share; a reference that runs early is needed.
+     - startup_rail_max stays in signoff/pending.
+   * - S3
+     - The plan's figures for the held rail came from a feed stiffer than the rectifier.
+     - Risks every row shown with that feed
+     - Feed the rail through a source whose power is at most the rectifier's output.
+     - The rejected figures were not used; startup on the extracted core gave 0.866 V at tt.
+   * - S4
+     - After reference good a rising rail lifts the gate through CC, and the amplifier lowers
+       it with a few nanoamps, so the rail climbs at about 0.35 mV/us and PG can wait.
+     - Risks PG timing at weak inputs
+     - The adaptive tail must also grow with a rail below the knee.
+     - Holds for MGD to ground too. Fed 1.45 V through 70 kohm at ff and 70 C, PG rose at
+       9.1 us with MGD at 2/0.5 and 26.2 us at 0.5/4 (schematic, by-hand runs). Open, in
+       doc/failures.rst.
+   * - S5
+     - MGD off at ff and 70 C passes 9.5 nA into the gate.
+     - Risks limiter_loop
+     - A long MGD.
+     - MGD is 0.5/4 (1.3 nA): loop 45.5 deg at fast_hot (commit 9f7c800).
+   * - S6
+     - The gate node has no DC path before reference good, so its charge follows leakage.
+     - Risk
+     - Withdrawn with S1.
+     - With MGD to ground the node is held.
+   * - S7
+     - The clamp with its gate at 0 V leaks about 0.17 uA at 0.95 V at ff and 70 C.
+     - Blocks clamp_at_095 at fast_hot (open before the change)
+     - A longer clamp.
+     - clamp_iv at fast_hot; clamp_at_095 stands in signoff/pending.
+   * - S8
+     - A bench that starts the reference during its run would read the clamp's current while
+       the gate decays.
+     - Risks housekeeping
+     - idle starts from a settled operating point with reference good high.
+     - idle runs from its DC operating point (benches/idle.sp).
+   * - S9
+     - The core has no reference-good port, so a core-alone bench leaves the gate undefined.
+     - Risks the core's rows
+     - None needed: the core has an EN port, tied to the rail in benches/core_clamp.sp.
+     - signoff run signoff/core.toml (LVS and core_clamp_130).
+
+Cases found harmless: a hand-over above the knee (it cannot be reached with a power-limited
+feed), cmim corners and extraction parasitics on the divider, MGD's charge injection, the ramp
+rows (driven by a stiff source) and the static current of MGD and its inverter.

@@ -207,17 +207,53 @@ MGD's leakage against the loop margin
 -------------------------------------
 
 MGD, the clamp-gate pull-down that the cold start needs, leaks at ff and 70 C into the
-amplifier's output, which carries a few nanoamps. The limiter then regulated 40 mV higher at
-fast_hot (a 1.240 V rail at 5 uA against 1.199 V), and the loop with 10 nF at 5 uA fell from
-51.5 deg to 32.6 deg at fast_hot, 33.7 deg at ff with wcs passives at 70 C and 43.4 deg at tt
-and 70 C (fresh-clone CI run of commit b9748c1). This is open: a longer MGD, or a pull-down
-that is cut off harder in operation, is the planned fix, and it must be checked against the
-cold start again.
+amplifier's output, which carries a few nanoamps. At 2/0.5 the limiter then regulated 40 mV
+higher at fast_hot (a 1.240 V rail at 5 uA against 1.199 V), and the loop with 10 nF at 5 uA
+fell from 51.5 deg to 32.6 deg at fast_hot, 33.7 deg at ff with wcs passives at 70 C and
+43.4 deg at tt and 70 C (fresh-clone CI run of commit b9748c1). Off at ff and 70 C with 0.2 V
+across it, MGD passes 7.0 nA at 2/0.5, 1.3 nA at 0.5/4 and 0.86 nA at 0.5/8 (by-hand DC runs of
+the device alone). MGD is now 0.5/4. On the extracted core the loop then gave 45.5 deg at
+fast_hot, 50.8 deg at ff with wcs passives at 70 C and 63.0 deg at tt and 70 C, and at least
+72.7 deg everywhere else (``signoff sim ... loop`` at each corner and crossing, commit 9f7c800).
+0.5/8 gave only 47.4 deg at fast_hot, because about 0.7 nA of the leakage does not scale with
+the length, and in a fast start it let the gate reach 0.39 to 0.45 V at a 0.5 V rail. With no
+channel path at all (MGD's source on a floating cap, below) the margin at fast_hot was
+53.2 deg.
+
+Capacitive divider on the clamp gate
+------------------------------------
+
+To bound the rail before reference good, MGD was made to join an 8.4 pF cmim (CG) to the clamp
+gate instead of grounding it, so that CC and CG held the gate at about 0.38 of the rail and the
+clamp itself limited a fast start. Fed from a stiff source the rail was held at 0.99 to 1.19 V
+over the corners and crossings, but on the extracted core the cold start at tt and -10 dBm held
+it at 0.866 V, with PG at 10.4 us and the rail still at 0.866 V 3 us later (startup at tt,
+commit cec3008). A divider sets the gate at one share of the rail whatever the current, so a
+weak input is held lower: fed 5 uA at ff and 70 C the rail stopped at 0.47 V and the reference
+did not start within 40 us (schematic, by-hand run), which would lock the front end up at
+-19 dBm. A ratio that keeps 1.3 V at ss and 0 C also holds 15 uA below 0.6 V at ff and 70 C,
+so no size of CG serves both ends. The change was withdrawn (commit 95ef2a8).
+
+Rail held below the knee after reference good
+---------------------------------------------
+
+After reference good, a rise of the rail lifts the clamp gate through CC almost one to one,
+and below the knee the amplifier lowers the gate with only a few nanoamps against 5.4 pF, so
+the rail climbs to the knee at about 0.3 mV/us. Fed 1.45 V through 70 kohm into 100 pF at ff
+and 70 C, PG rose at 9.1 us with MGD at 2/0.5 and at 26.2 us with MGD at 0.5/4, and the rail
+sat at 0.99 V and 0.88 V after 30 us (schematic, by-hand runs). The adaptive tail grows only
+with a rail above the knee. A matching path that grows the tail with a rail below it is the
+planned fix, and until then the cold start takes the rail to the knee in hundreds of
+microseconds.
 
 Steady-state search started above the rail's rest point
 -------------------------------------------------------
 
 With the first pre-charge at 1.22 V, the -22 dBm search at fast_hot began above the rail's rest
 point, so the rail fed power back into the source and the first run delivered -0.84 uW, which
-the search treats as a failure (same run). The stretch row gates nothing; a start below the
-knee, or a lower pre-charge after such a run, is the planned fix.
+the search treated as a failure (fresh-clone CI run of commit 96efedc). Until a run delivers
+power, each run now starts 0.15 V lower. The same case then ran 20 runs at the rail's knee and
+stopped with a 2.3 mV rail error: a run 5.7 % short of the target power bounded the bracket
+within 5 uV of the last pre-charge, and the search reran that pre-charge. A bracket that a
+loosely matched run pins onto the last pre-charge now gives way to a step from the load's
+conductance (commit 9f7c800).
