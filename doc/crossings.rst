@@ -40,11 +40,11 @@ weakest. The table is written by ``make results`` from the run's spec/table.md.
 
 The core in every run is its extraction with the fingers merged, while bias and pgood are
 still schematics, and signoff names a row's source "schematic" whenever any block of its bench
-is one. The rows with 20 samples draw them at tt_cold only, because signoff samples at the
-typical corner unless a row names its corners; the other crossings run the nominal sample, and
-this stands in signoff/pending. The loop gives no figure: it misses 45 deg at ff with wcs
-passives and at tt, both at 70 C, and its feed sweep fails at ss with bcs passives at 70 C
-(doc/failures.rst).
+is one. The rows with 20 samples name every crossing, so each crossing runs its own samples.
+clamp_iv sweeps the rail at 0 C and at 70 C in every run, whatever the crossing's temperature.
+Two rows miss and stand in signoff/pending: at the ff crossings the core draws up to 0.74 uA at
+0.95 V at 70 C, of which the rectifier's reverse current is most, and at ff with wcs passives
+at 70 C the rail current at 1.0 V is 0.516 uA.
 
 .. results start
 
@@ -60,23 +60,23 @@ passives and at tt, both at 70 C, and its feed sweep fails at ss with bcs passiv
      - Status
    * - Rail at -10 dBm into 1 Mohm (clamped), the specification's limit
      - at most 1.3
-     - 1.2395
+     - 1.2297
      - V
      - ss_bcs_hot prf_dbm=-10 rload=1000000
      - schematic
      - met
    * - Power-good rising threshold after trim, over mismatch, the specification's limit
      - at least 0.85, at most 0.95
-     - 0.885
+     - 0.923
      - V
-     - tt_cold sample 3
+     - ss_bcs_hot sample 3
      - schematic
      - met
    * - Trim code that the 27 C search picks, two codes inside either end over mismatch
      - at least 2, at most 13
-     - 9
+     - 13
      -  
-     - tt_cold sample 5
+     - ff_wcs_cold sample 5
      - schematic
      - met
    * - Power-good hysteresis, the specification's limit
@@ -88,14 +88,14 @@ passives and at tt, both at 70 C, and its feed sweep fails at ss with bcs passiv
      - met
    * - Rail at the first rise of power-good during the 10 us ramp, the specification's limit
      - at least 0.8
-     - 1.1162
+     - 1.1151
      - V
      - ff_wcs_hot
      - schematic
      - met
    * - Power-good high after the end of the ramp, the specification's limit
      - at most 20
-     - 5.7737
+     - 5.7848
      - us
      - ss_bcs_cold
      - schematic
@@ -109,40 +109,40 @@ passives and at tt, both at 70 C, and its feed sweep fails at ss with bcs passiv
      - met
    * - Rail current with no RF at 1.0 V, the specification's typical limit held at the crossings
      - at most 0.5
-     - 0.46942
+     - 0.51628
      - uA
      - ff_wcs_hot
      - schematic
-     - met
+     - missed
    * - Core rail current at 0.95 V with the reference running, the plan's budget
      - at most 0.25
-     - 0.22181
+     - 0.74092
      - uA
-     - tt_cold sample 6
+     - ff_cold sample 6
      - schematic
-     - met
+     - missed
    * - Core rail current at 1.3 V with the reference running, the plan's budget
      - at least 80
-     - 571.09
+     - 416
      - uA
-     - tt_cold sample 12
+     - ff_wcs_cold sample 9
      - schematic
      - met
    * - Rail where the clamp takes 1 uA at the trimmed code, at 0 and 70 C, the project row
      - at least 1.1, at most 1.285
-     - 1.263
+     - 1.2506
      - V
-     - tt_cold sample 12
+     - ff_wcs_cold sample 9
      - schematic
      - met
    * - Shunt limiter loop phase margin while clamping, the specification's limit
      - at least 45
-     - none
+     - 50.81
      - deg
-     - none
-     - none
-     - not measured
+     - ff_wcs_hot
+     - schematic
+     - met
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit 96efedc, 2026-12-25 (signoff run -j 3 signoff/crossings.toml, SIGNOFF OPEN).
+Figures from the same run (signoff run signoff/crossings.toml).
 
 .. results end

@@ -205,9 +205,9 @@ each case, with its result.
      - startup runs at tt, slow_cold and fast_hot and prints vrail_max_v (row
        startup_rail_max). Open after three attempts (doc/failures.rst): with CC at over twenty
        gate capacitances the gate followed the rail and held a cold start at 0.35 V; with the
-       gate held low until reference good (MGD) the rail reached 2.186 V at tt (fresh-clone CI
-       run of commit 96efedc); and a switched cmim divider on the gate, reviewed below, locks
-       a weak input up at fast_hot. The row stands in signoff/pending.
+       gate held low until reference good (MGD) the rail reached 2.122 V at tt and 2.391 V at
+       slow_cold (fresh-clone CI run of commit 0255a99); and a switched cmim divider on the
+       gate, reviewed below, locks a weak input up at fast_hot. The row stands in signoff/pending.
    * - T3
      - A cmim alone leaves 140 to 230 mV of overshoot charging 1 nF at -10 dBm, and an
        error-driven tail alone leaves 5 to 15 deg at 10 nF.

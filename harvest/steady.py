@@ -40,8 +40,8 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
     The amplitude follows the power law measured between the last two runs, because on a
     clamped rail delivered power grows as the fourth power of the source and a square-law
     step rings. The pre-charge is a bracketed root search on the capacitor current, and
-    only points run near the target power bound the bracket. While no run has delivered
-    power, each run starts `step_v` lower. Returns the converged point
+    only points run near the target power bound the bracket. While the first runs discharge
+    the rail and deliver under a tenth of the target, each starts `step_v` lower. Returns the converged point
     and every point run; raises SearchError when the count runs out.
     """
     if target_w <= 0 or amplitude <= 0:
@@ -53,10 +53,12 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
     backed_off = None
     for _ in range(iterations):
         point = simulate(amplitude, rail)
-        if point.delivered_w <= 0 and not history and rail > low:
-            # A pre-charge above the rest point feeds power back into the source. Such a run
-            # says nothing about the power law, so it stays out of the history and the next
-            # run starts lower.
+        above_rest = point.delivered_w <= 0 or (point.delivered_w < 0.1 * target_w
+                                                and point.cap_current_a < 0)
+        if above_rest and not history and rail > low:
+            # A pre-charge well above the rest point takes almost no power from the source, or
+            # feeds it back. Such a run says nothing about the power law, so it stays out of
+            # the history and the next run starts lower.
             backed_off = point
             rail = max(low, rail - step_v)
             continue

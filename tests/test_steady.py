@@ -184,3 +184,19 @@ def test_loose_point_does_not_pin_the_precharge():
     nxt = _next_rail(history, near, target, 0.05, 0.15, 0.005, 0.05, 1.6)
     assert abs(nxt - rail) >= 0.005
     assert nxt > rail
+
+
+def test_start_that_barely_delivers_backs_off():
+    # above its rest point the rail is clamped down and takes almost nothing from the source
+    base = thevenin(open_per_volt=6.0, rload=1e6)
+
+    def simulate(amplitude, precharge):
+        point = base(amplitude, precharge)
+        if precharge > 12.0 * amplitude:
+            point.delivered_w *= 0.04
+            point.cap_current_a = -100e-6
+        return point
+
+    point, history = search(simulate, 4e-6, amplitude=0.025, precharge=1.22)
+    assert abs(point.rail_v - settled_rail(base, point.amplitude)) <= 1.5e-3
+    assert all(p.precharge <= 12.0 * p.amplitude for p in history)

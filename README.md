@@ -15,47 +15,55 @@ wellspring-harvest is the RF energy-harvesting front end of a battery-free impla
 
 Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist (Source says extracted); bias and pgood are still schematics, and the model is not built. signoff names a row's source "schematic" whenever any block of its bench is a schematic, so rows that simulate the extracted core together with bias or pgood say schematic. The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
 
-The table below is still that of the run of commit d91355e, before the shunt limiter and the drawn core, because the fresh-clone CI run of commit 96efedc had not finished its main configuration when this was written; doc/crossings.rst holds that run's crossings, and signoff/pending the rows it left open.
-
 <!-- results start -->
+
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| PCE at -16 dBm delivered into 100 kohm | at least 35 | 56.309 | % | fast_hot prf_dbm=-16 rload=100000 | schematic | met |
-| Rail at -19 dBm into 1 Mohm | at least 0.95 | 1.1988 | V | tt prf_dbm=-19 rload=1000000 | schematic | met |
-| Rail at -10 dBm into 1 Mohm (clamped) | at most 1.3 | 1.2692 | V | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
-| PCE at -16 dBm into 100 kohm, stretch | at least 45 | 56.599 | % | tt prf_dbm=-16 rload=100000 | schematic | met (stretch) |
+| PCE at -16 dBm delivered into 100 kohm | at least 35 | 59.814 | % | fast_hot prf_dbm=-16 rload=100000 | schematic | met |
+| Rail at -19 dBm into 1 Mohm | at least 0.95 | 1.2041 | V | slow_cold prf_dbm=-19 rload=1000000 | schematic | met |
+| Rail at -10 dBm into 1 Mohm (clamped) | at most 1.3 | 1.2202 | V | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
+| PCE at -16 dBm into 100 kohm, stretch | at least 45 | 65.645 | % | tt prf_dbm=-16 rload=100000 | schematic | met (stretch) |
 | Rail at -22 dBm into 1 Mohm, stretch | at least 0.8 | none | V | none | none | not measured (stretch) |
-| Power-good rising threshold after trim, over corners and mismatch | at least 0.85, at most 0.95 | 0.9195 | V | fast_hot sample 4 | schematic | met |
-| Power-good rising threshold before trim, mean and 3 sigma (reported) | no limit | 0.84355 | V | tt, 3sigma of 20 samples | schematic | measured (stretch) |
-| Power-good hysteresis | at least 50, at most 120 | 81 | mV | tt | schematic | met |
-| Rail at the first rise of power-good during the ramp | at least 0.8 | 1.1784 | V | tt | schematic | met |
-| Power-good high after the end of the ramp | at most 20 | 8.2189 | us | slow_cold | schematic | met |
+| Power-good rising threshold after trim, over corners and mismatch | at least 0.85, at most 0.95 | 0.929 | V | fast_hot sample 9 | schematic | met |
+| Power-good rising threshold before trim, mean and 3 sigma (reported) | no limit | 0.82896 | V | tt, 3sigma of 20 samples | schematic | measured (stretch) |
+| Power-good hysteresis | at least 50, at most 120 | 82 | mV | fast_hot | schematic | met |
+| Rail at the first rise of power-good during the ramp | at least 0.8 | 1.0445 | V | fast_hot | schematic | met |
+| Power-good high after the end of the ramp | at most 20 | 9.468 | us | slow_cold | schematic | met |
 | Reference current 20 us after the ramp (started) | at least 10 | 20.201 | nA | slow_cold | schematic | met |
-| Rail current with no RF at 1.0 V: reference, comparator, limiter | at most 0.5 | 0.24671 | uA | tt | schematic | met |
+| Rail current with no RF at 1.0 V: reference, comparator, limiter | at most 0.5 | 0.27051 | uA | tt | schematic | met |
 | Whole front end from an empty rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | tt | schematic | met |
-| Whole front end from a pre-charged rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | slow_cold | schematic | met |
-| Shunt limiter loop phase margin while clamping | at least 45 | 54.905 | deg | slow_cold | schematic | met |
+| Whole front end from a pre-charged rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | fast_hot | schematic | met |
+| Shunt limiter loop phase margin while clamping | at least 45 | 45.49 | deg | fast_hot | schematic | met |
 | Verilog-A model against transistors, rail at -16 dBm | at most 5 | none | % | none | none | not measured |
-| Delivered power against its target, -16 dBm into 100 kohm | at most 1 | 0.0073 | % | fast_hot prf_dbm=-16 rload=100000 | schematic | met |
-| Delivered power against its target, -19 dBm into 1 Mohm | at most 1 | 0.0343 | % | slow_cold prf_dbm=-19 rload=1000000 | schematic | met |
-| Delivered power against its target, -10 dBm into 1 Mohm | at most 1 | 0.0154 | % | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
-| Storage capacitor mean current against the load current, -16 dBm into 100 kohm | at most 1 | 0.8007 | % | slow_cold prf_dbm=-16 rload=100000 | schematic | met |
-| Storage capacitor mean current against the load current, -19 dBm into 1 Mohm | at most 1 | 0.6583 | % | slow_cold prf_dbm=-19 rload=1000000 | schematic | met |
-| Storage capacitor mean current against the load current, -10 dBm into 1 Mohm | at most 1 | 0.8622 | % | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
-| Rail at -19 dBm into 1 Mohm, searched from pre-charges of 0.80 V and 1.10 V | at most 5 | 0 | mV | tt prf_dbm=-19 rload=1000000 | schematic | met |
-| Highest rail during the cold start at -10 dBm available, while the reference starts | at most 1.3 | 1.2525 | V | tt | schematic | met |
-| Highest rail while the pre-charged front end charges 100 pF at -16 dBm available | at most 1.3 | 1.3623 | V | tt | schematic | missed |
-| Core rail current at 0.95 V with the reference running (limiter and rectifier reverse) | at most 0.25 | 0.5918 | uA | fast_hot | schematic | missed |
-| Core rail current at 1.3 V with the reference running | at least 80 | 115.08 | uA | fast_hot | schematic | met |
-| Rail current with no RF at 1.0 V at the extreme corners | at most 0.45 | 0.52112 | uA | fast_hot | schematic | missed |
-| Rail at the first rise of power-good, 10 ms ramp with holds | at least 0.8 | 0.89917 | V | tt | schematic | met |
+| Delivered power against its target, -16 dBm into 100 kohm | at most 1 | 0.3757 | % | tt prf_dbm=-16 rload=100000 | schematic | met |
+| Delivered power against its target, -19 dBm into 1 Mohm | at most 1 | 0.9434 | % | tt prf_dbm=-19 rload=1000000 | schematic | met |
+| Delivered power against its target, -10 dBm into 1 Mohm | at most 1 | 0.0273 | % | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
+| Rail error implied by the capacitor's residual current, -16 dBm into 100 kohm | at most 1 | 0.974 | mV | fast_hot prf_dbm=-16 rload=100000 | schematic | met |
+| Rail error implied by the capacitor's residual current, -19 dBm into 1 Mohm | at most 1 | 0.2759 | mV | tt prf_dbm=-19 rload=1000000 | schematic | met |
+| Rail error implied by the capacitor's residual current, -10 dBm into 1 Mohm | at most 1 | 0.9681 | mV | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
+| Available power that leaves the port into the L-match (10 dB return loss) | at least 90 | 99.576 | % | tt prf_dbm=-16 rload=100000 | schematic | met |
+| Available power delivered at the rectifier pins through the L-match | at least 90 | 64.455 | % | tt prf_dbm=-16 rload=100000 | schematic | missed |
+| Rail at -19 dBm into 1 Mohm, searched from pre-charges of 0.80 V and 1.10 V | at most 5 | 1.339 | mV | tt prf_dbm=-19 rload=1000000 | schematic | met |
+| Highest rail during the cold start at -10 dBm available, while the reference starts | at most 1.3 | 2.3906 | V | slow_cold | schematic | missed |
+| Highest rail while the pre-charged front end charges 100 pF at -16 dBm available | at most 1.3 | 1.1194 | V | slow_cold | schematic | met |
+| Core rail current at 0.95 V with the reference running (limiter and rectifier reverse) | at most 0.25 | 0.22215 | uA | tt sample 6 | schematic | met |
+| Core rail current at 1.3 V with the reference running | at least 80 | 593.96 | uA | tt sample 9 | schematic | met |
+| Rail where the clamp takes 1 uA at the trimmed code, at 0 and 70 C | at least 1.1, at most 1.285 | 1.2387 | V | tt sample 14 | schematic | met |
+| Highest rail while C_store charges from 1.0 V through the rectifier's output resistance at -10 dBm | at most 1.3 | 1.2746 | V | slow_cold cstore=1n | schematic | met |
+| Rail current with no RF at 1.0 V at the extreme corners | at most 0.45 | 0.61971 | uA | fast_hot | schematic | missed |
+| Trim code that the 27 C search picks, two codes inside either end over mismatch | at least 2, at most 13 | 9 |  | tt sample 5 | schematic | met |
+| Lowest untrimmed threshold that the search brings to 0.90 V with code 13 or below | at most 0.75 | 0.74576 | V | tt | schematic | met |
+| Highest untrimmed threshold that the search brings to 0.90 V with code 2 or above | at least 1.08 | 1.1222 | V | tt | schematic | met |
+| Rail at the first rise of power-good, 10 ms ramp with holds | at least 0.8 | 0.90011 | V | fast_hot | schematic | met |
 | Power-good high after the end of the 10 ms ramp | at most 20 | 0 | us | tt | schematic | met |
 | Reference current 20 us after the 10 ms ramp | at least 10 | 20.201 | nA | slow_cold | schematic | met |
+| A stage with no RF from 10 mV to 100 mV of imbalance | at most 1 | 0.21017 | us | fast_hot | none | met |
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit d91355e, 2026-12-25 (signoff run signoff/harvest.toml, 1641 s for the spec check on 8 cores, 1663 s for the whole of CI).
+Figures from the sign-off run of .ci/run on a fresh clone of commit 0255a99, 2026-12-25 (signoff run signoff/harvest.toml beside signoff/crossings.toml on 8 cores, 3984 s for the whole of CI).
+
 <!-- results end -->
 
-The drawn core (three rectifier stages with their coupling and hold caps, and the limiter) measures 478.0 by 61.2 um, 29255 um2, from the bounding box of build/core.gds (core.area_um2 of `signoff run signoff/core.toml`, commit 0414ad3). doc/core_layout.png shows it.
+The drawn core (three rectifier stages with their coupling and hold caps, and the limiter) measures 478.0 by 61.2 um, 29255 um2, from the bounding box of build/core.gds (core.area_um2 of `signoff run signoff/core.toml` in the same run). doc/core_layout.png shows it.
 
 ## Set-up and use
 
