@@ -40,8 +40,9 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
     The amplitude follows the power law measured between the last two runs, because on a
     clamped rail delivered power grows as the fourth power of the source and a square-law
     step rings. The pre-charge is a bracketed root search on the capacitor current, and
-    only points run near the target power bound the bracket. While the first runs discharge
-    the rail and deliver under a tenth of the target, each starts `step_v` lower. Returns the converged point
+    only points run near the target power bound the bracket. While the first runs deliver
+    under a tenth of the target and the rail falls faster than the load alone drains it, each
+    starts `step_v` lower. Returns the converged point
     and every point run; raises SearchError when the count runs out.
     """
     if target_w <= 0 or amplitude <= 0:
@@ -54,7 +55,7 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
     for _ in range(iterations):
         point = simulate(amplitude, rail)
         above_rest = point.delivered_w <= 0 or (point.delivered_w < 0.1 * target_w
-                                                and point.cap_current_a < 0)
+                                                and point.cap_current_a < -2 * point.load_current_a)
         if above_rest and not history and rail > low:
             # A pre-charge well above the rest point takes almost no power from the source, or
             # feeds it back. Such a run says nothing about the power law, so it stays out of

@@ -200,3 +200,20 @@ def test_start_that_barely_delivers_backs_off():
     point, history = search(simulate, 4e-6, amplitude=0.025, precharge=1.22)
     assert abs(point.rail_v - settled_rail(base, point.amplitude)) <= 1.5e-3
     assert all(p.precharge <= 12.0 * p.amplitude for p in history)
+
+
+def test_weak_first_run_keeps_its_precharge():
+    # a source too weak to conduct leaves only the load draining the rail, which says
+    # nothing about the rest point, so the amplitude moves and the pre-charge stays
+    base = thevenin(open_per_volt=6.0, rload=1e6)
+
+    def simulate(amplitude, precharge):
+        point = base(amplitude, precharge)
+        if point.cap_current_a < -point.load_current_a:
+            point.cap_current_a = -point.load_current_a
+        return point
+
+    point, history = search(simulate, 4e-6, amplitude=0.005, precharge=0.2)
+    assert history[0].precharge == 0.2
+    assert history[0].delivered_w < 0.1 * 4e-6
+    assert abs(point.rail_v - settled_rail(base, point.amplitude)) <= 1.5e-3
