@@ -257,3 +257,13 @@ stopped with a 2.3 mV rail error: a run 5.7 % short of the target power bounded 
 within 5 uV of the last pre-charge, and the search reran that pre-charge. A bracket that a
 loosely matched run pins onto the last pre-charge now gives way to a step from the load's
 conductance (commit 9f7c800).
+
+At tt the first run at 1.22 V delivered 4 % of the target while the clamp pulled the rail
+down at 156 uA, and the power law taken from it sent the source five times too high, until a
+run delivered negative power (fresh-clone CI run of commit 0255a99). A first run that delivers
+under a tenth of the target while the rail falls faster than twice the load current now also
+starts the next run 0.15 V lower, and tt settled at 1.2047 V in 15 runs (by-hand run of
+commit 952a3b6, whose path at tt the rule of commit 4ed45f4 keeps). The
+first form of this test, with any falling rail, also fired at slow_cold, where the first
+source level was too weak to conduct and the rail only drained through the load, and walked
+the pre-charge down to 0.17 V (commit 952a3b6, by-hand run).

@@ -1,6 +1,6 @@
 # wellspring-harvest
 
-wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
+wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.39 V at slow_cold at -10 dBm into 100 pF), which stands open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
 
 ```
  50 ohm port   L-match (board)         core (drawn)                         housekeeping
