@@ -19,15 +19,21 @@ rtrim2l trim2 0 1
 rtrim3h trim3 vrail 1e12
 rtrim3l trim3 0 1
 
-* Each stage is a cross-coupled latch with no RF, and DC would settle on its symmetric point,
-* which draws 20 times the reverse current of the resolved state that any imbalance reaches
-* in silicon. The operating point starts from the resolved state instead.
+* Each stage is a cross-coupled latch with no RF. DC settles on its symmetric point, which at
+* ff and 70 C draws about 0.4 uA more than the resolved state that any imbalance reaches in
+* silicon within a microsecond (latch_resolve), and the nodesets below do not keep the sweeps
+* off it. The sweeps give the code, the knee and the current at 1.3 V, where that 0.4 uA does
+* not count; the current at 0.95 V comes from a transient held at 0.95 V whose stages start on
+* their resolved side (.ic).
 .nodeset v(xcore.xrect.xstage1.a)=0 v(xcore.xrect.xstage1.b)=0.267 v(xcore.xrect.v1)=0.267
 .nodeset v(xcore.xrect.xstage2.a)=0.267 v(xcore.xrect.xstage2.b)=0.533 v(xcore.xrect.v2)=0.533
 .nodeset v(xcore.xrect.xstage3.a)=0.533 v(xcore.xrect.xstage3.b)=0.8
+.ic v(xcore.xrect.xstage1.a)=0 v(xcore.xrect.xstage1.b)=0.317 v(xcore.xrect.v1)=0.317
+.ic v(xcore.xrect.xstage2.a)=0.317 v(xcore.xrect.xstage2.b)=0.633 v(xcore.xrect.v2)=0.633
+.ic v(xcore.xrect.xstage3.a)=0.633 v(xcore.xrect.xstage3.b)=0.95
 
 .probe i(xcore,3)
-.save v(vrail) v(pg) i(xcore:vrail)
+.save v(vrail) v(pg) v(good) i(xcore:vrail)
 .control
 let failed = 0
 
@@ -108,31 +114,50 @@ foreach temperature 0 70
   option temp=$temperature
   dc vsupply 1.4 0.8 -0.002
   let icore = i(xcore:vrail)
-  let at_095 = -1
   let at_130 = -1
   let knee = -1
-  meas dc at_095 find icore when v(vrail)=0.95
+  let sweep_095 = -1
+  meas dc sweep_095 find icore when v(vrail)=0.95
   meas dc at_130 find icore when v(vrail)=1.3
 * The extracted core has no device names to probe, so the clamp's current is the core's
-* rail current less its current at 0.95 V, scaled with the rail.
-  let iclamp = icore - at_095 * v(vrail) / 0.95
+* rail current less the same sweep's current at 0.95 V, scaled with the rail.
+  let iclamp = icore - sweep_095 * v(vrail) / 0.95
   meas dc knee find v(vrail) when iclamp=1e-6 fall=1
   if knee < 0
     let failed = 1
   end
-  if at_095 < 0
+  if sweep_095 < 0
     let failed = 1
   end
   if at_130 < 0
     let failed = 1
   end
+* the sweep's figures as text, since destroy takes the sweep's vectors with it
+  let i_130_ua = 1e6 * at_130
+  set i_130_text = "$&i_130_ua"
+  set knee_text = "$&knee"
+  destroy all
+* the hold at 0.95 V: the stages leave the .ic state and settle within about 2 us at ff and
+* 70 C; the third microsecond is averaged, and GOOD high shows that the reference runs
+  alter @vsupply[dc] = 0.95
+  tran 50n 3u
+  let at_095 = -1
+  let good_end = 0
+  meas tran at_095 avg i(xcore:vrail) from=2u to=3u
+  meas tran good_end avg v(good) from=2u to=3u
+  if good_end < 0.8
+    echo "# the reference is not running in the hold at 0.95 V"
+    let failed = 1
+  end
+  if at_095 < 0
+    let failed = 1
+  end
   if failed eq 0
     let i_095_ua = 1e6 * at_095
-    let i_130_ua = 1e6 * at_130
     echo "# at $temperature C"
     echo "i_095_ua = $&i_095_ua"
-    echo "i_130_ua = $&i_130_ua"
-    echo "vknee_v = $&knee"
+    echo "i_130_ua = $i_130_text"
+    echo "vknee_v = $knee_text"
     echo "trim_code = $&code"
   else
     echo "# a measure failed, so no figure is printed at $temperature C"

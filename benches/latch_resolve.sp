@@ -4,7 +4,7 @@ rectifier stage latch leaving its symmetric point with no RF
 xcore 0 0 vrail vt ilim vrail 0 0 0 0 0 core
 vrail vrail 0 1.0
 vt vt 0 0.358
-iref ilim 0 30n
+iref ilim 0 10n
 
 * a 1 fC kick that moves the two nodes a few millivolts apart
 ikick_a 0 xcore.xrect.xstage1.a pulse(0 1u 1n 0.1n 0.1n 1n)

@@ -28,7 +28,61 @@ at fast_hot (``signoff sim signoff/harvest.toml latch_resolve --corner fast_hot`
 dcd04dc), and 2.2 us to settle. At tt the same step took 5.1 us (commit d53d3e3), and at
 slow_cold, where the symmetric point draws about 2 nA, the kick does not reach 10 mV within 20
 us. Benches with no RF now start the stages on their resolved side (``.nodeset`` for DC, a 10 mV
-``.ic`` step a stage for transients from zero).
+``.ic`` step a stage for transients from zero). The nodesets do not hold through a DC sweep,
+though; see the next note.
+
+Clamp current read on the symmetric latch state
+-----------------------------------------------
+
+clamp_iv read the core's current at 0.95 V from its DC sweep, and at ff and 70 C found up to
+0.741 uA over 20 samples (fresh-clone CI run of commit 0255a99), which pending then put down
+mostly to the rectifier's reverse current. Probing the stage nodes showed every stage on its
+symmetric point from the first point of the rail sweep on (a and b of each stage equal within
+0.1 mV, fast_hot, extracted core, by-hand runs of clamp_iv's deck), with the deck's nodesets and
+with nodesets scaled to that point's 1.4 V rail alike; why ngspice leaves them there after the
+code search's sweeps was not found. A 1 nA current from one side of each stage to the other did
+not move it off, because the symmetric point's conductance is negative. In a transient that
+starts each stage from ``.ic`` on its resolved side, the rectifier at 0.95 V and fast_hot draws
+14 nA, the limiter 287 nA (144 nA of it the clamp's leakage, 68 nA the bias mirror), and bias
+and pgood 293 nA (schematic, by-hand split with one supply a block). clamp_iv now takes its
+0.95 V figure from such a transient, 3 us held at 0.95 V at each temperature, which also checks
+that GOOD is high; its sweeps still give the code, the knee and the current at 1.3 V. The
+nominal fast_hot figure fell from 0.721 to 0.295 uA, with no change to the circuit. idle held
+the core inside the top subcircuit, whose inner nets signoff does not rename for the extracted
+core, so its nodesets were ignored with a warning; its 40 us transient resolved the stages all
+the same (0.6197 uA at fast_hot either way), and it now places the blocks at its own level.
+
+Limiter bias mirror on the whole reference current
+--------------------------------------------------
+
+MNL sank a full copy of I_ref from the limiter's 32-finger MPB diode, which fed a tail of
+I_ref/16, so 68 nA of the 0.95 V budget at fast_hot went into biasing a 4 nA tail. With MNL at
+one MN1 unit (I_ref/4) and MPB at 8 fingers, clamp_iv at fast_hot over 20 samples peaked at
+0.2508 uA, one value of 40 over 0.25 uA, and idle gave 0.568 uA. MNL is now that unit at twice
+its length, which sinks I_ref/5.3 to I_ref/7 over the corners, and MPB has 4 fingers; then
+clamp_iv peaked at 0.2450 uA (fast_hot sample 17), idle gave 0.562 uA at fast_hot and
+0.482 uA at ff with wcs passives and 70 C (against 0.516 uA), the loop kept 45.45 deg at
+fast_hot (45.49 before) and limiter_step at slow_cold peaked at 1.2777 V (1.2746 V before),
+all on the extracted core (``signoff sim`` of each bench, by-hand runs before commit). The
+housekeeping budget of 450 nA at fast_hot is still missed: at 1.0 V the clamp leaks 161 nA,
+and bias and pgood take 297 nA (schematic split as above).
+
+Stacked clamp against its leakage
+---------------------------------
+
+Two series NMOS of 32/1 each in place of the 16/1 clamp cut its leakage at fast_hot, 0.95 V and
+a 5 mV gate from 142 nA to 94 nA only, because at L = 1 um the stack effect is small, and at
+slow_cold with 0.3 V on the gate they passed 5.1 uA against 8.2 uA, four times the gate area for
+a weaker clamp (by-hand DC runs of the devices alone). Not taken.
+
+Looser tolerance for the RF transients
+--------------------------------------
+
+With reltol at 1e-3 instead of 1e-4, the first microsecond of the cold start at tt took 483 s
+instead of 915 s (19242 against 36055 time points), but the rail stood 11 % lower at 0.4 us
+(0.152 V against 0.170 V) and 0.019 V lower at 1 us, so the rectified current moved by about a
+tenth (by-hand runs of startup's deck on the extracted core, both beside a CI run). The
+tolerance stays at 1e-4.
 
 Loop bench operating point
 --------------------------

@@ -6,7 +6,7 @@ load core -silent
 # LIMITER SIZES
 # Finger width, length and fingers, um, as in xschem/limiter.sch. M1 and MN1 are drawn as two
 # single-finger units on either side of M2 and M3.
-set lim(MPB) {1 4 32}
+set lim(MPB) {1 4 4}
 set lim(MPT) {1 2 1}
 set lim(MEN) {0.5 0.5 1}        ;# MEB, MEZ, MIP and MIN
 set lim(PAIR) {2 4 1}           ;# one unit of M1, M2, M3
@@ -473,6 +473,8 @@ proc amplifier {} {
     set x1 [expr {[column $xb $nf $lb 0] - 0.2}]
     set x2 [expr {[column $xb $nf $lb $nf] + 0.2}]
     rect m2 $x1 [expr {$y_ga - 0.15}] $x2 [expr {$y_gb + 0.15}]
+    set ilim_x1 $x1
+    set ilim_x2 $x2
     pin ILIM m2 $x1 [expr {$y_ga - 0.15}] [expr {$x1 + 1.0}] [expr {$y_gb + 0.15}]
     well_tie $left $right $y_t1
 
@@ -520,6 +522,10 @@ proc amplifier {} {
     hline m2 [expr {$x_mpzd - 0.15}] [expr {[lindex $drains(mez) 0] + 0.15}] $y_dc
     riser [lindex $gates(mpt) 0] $y_strap 2 $y_ilim 2
     riser [lindex $drains(meb) 0] $y_dc 2 $y_ilim 2
+    # the ILIM strap reaches both risers, wherever the bias rows end
+    foreach xr [list [lindex $gates(mpt) 0] [lindex $drains(meb) 0]] {
+        hline m2 [expr {min($ilim_x1, $xr - 0.2)}] [expr {max($ilim_x2, $xr + 0.2)}] $y_ilim
+    }
     riser [lindex $drains(mpt) 0] $y_dc 2 $y_cs 2
     hline m2 [lindex $drains(mpt) 0] $source(0) $y_cs
 

@@ -64,12 +64,12 @@ C {lab_pin.sym} 1020 590 0 1 {name=l32 lab=VRAIL}
 C {lab_pin.sym} 980 620 0 0 {name=l33 lab=PB}
 C {lab_pin.sym} 1020 620 0 1 {name=l34 lab=VRAIL}
 T {half a unit, 1/4 copy for reference good} 1090 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 620 0 0 {name=MNL l=8u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 620 0 0 {name=MNL l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 590 0 1 {name=l35 lab=ILIM}
 C {lab_pin.sym} 2020 650 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1980 620 0 0 {name=l37 lab=NG}
 C {lab_pin.sym} 2020 620 0 1 {name=l38 lab=VSS}
-T {1x copy, no cascode so that the pin works down to 0.15 V} 2090 600 0 0 0.25 0.25 {}
+T {one MN1 unit at twice its L, I_ref/5.3 to I_ref/7 over the corners, all that the limiter's bias mirror needs; no cascode so that the pin works down to 0.15 V} 2090 600 0 0 0.25 0.25 {}
 T {START-UP} -100 870 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=MS1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l39 lab=VRAIL}

@@ -143,8 +143,9 @@ def bias(p):
     g.section("OUTPUTS")
     pm("MPT", "ITHR", "PB", "VRAIL", "VRAIL", 4, 4, 2, "1x copy into the pgood threshold branch")
     pm("MPC", "ICMP", "PB", "VRAIL", "VRAIL", 1, 4, 1, "half a unit, 1/4 copy for reference good")
-    n("MNL", "ILIM", "NG", "VSS", "VSS", 2, 8, 4,
-      "1x copy, no cascode so that the pin works down to 0.15 V")
+    n("MNL", "ILIM", "NG", "VSS", "VSS", 0.5, 16, 1,
+      "one MN1 unit at twice its L, I_ref/5.3 to I_ref/7 over the corners, all that the limiter's "
+      "bias mirror needs; no cascode so that the pin works down to 0.15 V")
 
     g.section("START-UP")
     n("MS1", "VRAIL", "SA", "NC", "VSS", 0.3, 1, 1, "0.3/1 follower into NC, kicks the core within a few us, off once SA is low")

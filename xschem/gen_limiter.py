@@ -18,7 +18,7 @@ DEFAULTS = {
     "step": 1.034,       # tap ratio per trim code
     "vknee": 1.17,       # tap target at the code that centres PG; the 1 uA knee lands about 30 mV higher
     "segment_um": 60,    # rhigh segment length between bends
-    "bias_fingers": 32,  # ILIM diode fingers against one tail finger
+    "bias_fingers": 4,   # ILIM diode fingers of 1/4 against one tail finger
     "tail_l": 2,
     "pair_w": 2,
     "pair_l": 4,
@@ -63,10 +63,10 @@ def limiter(p):
     g.section("BIAS AND ENABLE")
     bias = p["bias_fingers"]
     pm("MPB", "ILIM", "ILIM", "VRAIL", "VRAIL", bias, 4, bias,
-       f"{bias} units of 1/4, sources I_ref into the reference's sink")
+       f"{bias} units of 1/4, sources ILIM (I_ref/5 to I_ref/7) into the reference's MNL")
     tail = p["tail_l"]
     pm("MPT", "CS", "ILIM", "VRAIL", "VRAIL", 1, tail, 1,
-       f"1/{tail:g}, quiescent tail of I_ref/{bias * tail // 4}; CC keeps the 10 nF margin at this gm")
+       f"1/{tail:g}, quiescent tail of ILIM/{bias * tail / 4:g}; CC keeps the 10 nF margin at this gm")
     pm("MEB", "ILIM", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the tail off until reference good")
     pm("MEZ", "Z", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "holds the adaptive tail off until reference good")
     pm("MIP", "ENB", "EN", "VRAIL", "VRAIL", 0.5, 0.5, 1, "ENB is the rail until reference good")

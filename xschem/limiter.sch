@@ -15,18 +15,18 @@ C {iopin.sym} -400 -80 0 0 {name=p7 lab=TRIM1}
 C {iopin.sym} -400 -60 0 0 {name=p8 lab=TRIM2}
 C {iopin.sym} -400 -40 0 0 {name=p9 lab=TRIM3}
 T {BIAS AND ENABLE} -100 -150 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=4u w=32u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ILIM}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VRAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=ILIM}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VRAIL}
-T {32 units of 1/4, sources I_ref into the reference's sink} 90 -20 0 0 0.25 0.25 {}
+T {4 units of 1/4, sources ILIM (I_ref/5 to I_ref/7) into the reference's MNL} 90 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPT l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l5 lab=CS}
 C {lab_pin.sym} 1020 -30 0 1 {name=l6 lab=VRAIL}
 C {lab_pin.sym} 980 0 0 0 {name=l7 lab=ILIM}
 C {lab_pin.sym} 1020 0 0 1 {name=l8 lab=VRAIL}
-T {1/2, quiescent tail of I_ref/16; CC keeps the 10 nF margin at this gm} 1090 -20 0 0 0.25 0.25 {}
+T {1/2, quiescent tail of ILIM/2; CC keeps the 10 nF margin at this gm} 1090 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MEB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l9 lab=ILIM}
 C {lab_pin.sym} 2020 -30 0 1 {name=l10 lab=VRAIL}

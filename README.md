@@ -111,8 +111,8 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 | rf_precharge | harvest/rf_steady.py | the -19 dBm search from pre-charges of 0.80 V and 1.10 V |
 | pg_trim | harvest/pg_trim.py | one mismatch sample a run: 16 codes swept at 27 C, the nearest code to 0.90 V kept, rising and falling thresholds at the corner temperature |
 | ramp, ramp_slow | harvest/ramp.py | the rail ramped from 0 to 1.2 V in 10 us, or in 10 ms with holds, at the code that the 27 C search picks |
-| idle | benches/idle.sp | rail current at 1.0 V with no RF, averaged from a transient |
-| clamp_iv | benches/clamp_iv.sp | the 27 C code search and then the rail swept, in one deck and one mismatch draw, at 0 and 70 C: current at 0.95 V and 1.3 V and the 1 uA knee |
+| idle | benches/idle.sp | rail current at 1.0 V with no RF, averaged from a transient whose stages start on their resolved side |
+| clamp_iv | benches/clamp_iv.sp | the 27 C code search and then, in one deck and one mismatch draw, at 0 and 70 C: the rail swept for the current at 1.3 V and the 1 uA knee, and a 3 us transient held at 0.95 V, its stages started on their resolved side, for the current there |
 | limiter_step | benches/limiter_step.sp through harvest/coded.py | no RF, the rail fed through the rectifier's output resistance at -10 dBm and stepped up from 1.0 V with 100 pF, 1 nF and 10 nF |
 | loop | harvest/loop.py | limiter loop broken at the clamp gate by a Tian probe, fed through the rectifier's output resistance, clamp at 5 uA, 50 uA and the -10 dBm current, 100 pF and 10 nF |
 | latch_resolve | benches/latch_resolve.sp | time for a stage with no RF to leave its symmetric point from a 10 mV imbalance |
