@@ -65,7 +65,13 @@ clamp_iv peaked at 0.2450 uA (fast_hot sample 17), idle gave 0.562 uA at fast_ho
 fast_hot (45.49 before) and limiter_step at slow_cold peaked at 1.2777 V (1.2746 V before),
 all on the extracted core (``signoff sim`` of each bench, by-hand runs before commit). The
 housekeeping budget of 450 nA at fast_hot is still missed: at 1.0 V the clamp leaks 161 nA,
-and bias and pgood take 297 nA (schematic split as above).
+and bias and pgood take 297 nA (schematic split as above). The fresh-clone CI run of commit
+88f516b then found two things that those runs had not covered. The -19 dBm searches from
+pre-charges of 0.80 V and 1.10 V at tt stopped 15.755 mV apart, against 1.339 mV before, on a
+rail at the knee; that row stands in signoff/pending. And ramp_slow at fast_hot passed its
+15-minute time-out: from 10 ms on ngspice takes steps of about 0.25 us as the rail nears the
+knee (no oscillation in the saved waveform), and the run took about 24 minutes alone; the same
+run on the former circuit had not finished after 8 minutes either. It is now given an hour.
 
 Stacked clamp against its leakage
 ---------------------------------
