@@ -33,9 +33,10 @@ case and, where it has run, what it gave in the fresh-clone CI run of commit c72
      - Blocks pce_m16dbm at fast_hot
      - Budgets per corner: clamp at most 0.25 uA at 0.95 V, housekeeping 450 nA, rectifier
        alone at least 40 % at the extreme corners.
-     - rf_steady, idle (row housekeeping_corners) and clamp_iv at fast_hot, side by side in the
-       README results: PCE 56.3 %, idle 0.52 uA (over the 450 nA budget, open), clamp at
-       0.95 V 0.59 uA (open).
+     - rf_steady, idle (row housekeeping_corners) and clamp_iv at fast_hot in the fresh-clone
+       CI run of commit 6524a8d: PCE 56.4 % at -16 dBm into 100 kohm, idle 0.562 uA (over the
+       450 nA budget, open, with three attempts on its pending row), clamp at 0.95 V at most
+       0.245 uA over 20 samples (met).
    * - R3
      - 200 RF cycles are 210 ns against a rail time constant of tens of microseconds, so a
        bench that only pre-charges the rail prints its own pre-charge.
@@ -296,8 +297,13 @@ The change was withdrawn (commit 95ef2a8).
    * - S7
      - The clamp with its gate at 0 V leaks about 0.17 uA at 0.95 V at ff and 70 C.
      - Blocks clamp_at_095 at fast_hot (open before the change)
-     - A longer clamp.
-     - clamp_iv at fast_hot; clamp_at_095 stands in signoff/pending.
+     - A longer clamp. The clamp stayed 16/1, because its leakage scales with W/L and a
+       weaker clamp would not hold limiter_step at slow_cold (a stacked clamp was tried,
+       doc/failures.rst). The 0.25 uA was met instead by reading the current on resolved
+       rectifier stages and by cutting the limiter's bias mirror from I_ref to about I_ref/6.
+     - clamp_iv at fast_hot and the ff crossings, 20 samples at 0 and 70 C: at most
+       0.245 uA (fast_hot and ff_cold, sample 17), met; the clamp leaks about 0.14 uA of it
+       (fresh-clone CI run of commit 6524a8d, by-hand split in doc/failures.rst).
    * - S8
      - A bench that starts the reference during its run would read the clamp's current while
        the gate decays.
