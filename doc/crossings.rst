@@ -62,7 +62,7 @@ bench held the stages resolved and the limiter's bias mirror was cut (doc/failur
      - Status
    * - Rail at -10 dBm into 1 Mohm (clamped), the specification's limit
      - at most 1.3
-     - 1.2297
+     - 1.2267
      - V
      - ss_bcs_hot prf_dbm=-10 rload=1000000
      - schematic
@@ -90,56 +90,56 @@ bench held the stages resolved and the limiter's bias mirror was cut (doc/failur
      - met
    * - Rail at the first rise of power-good during the 10 us ramp, the specification's limit
      - at least 0.8
-     - 1.1151
+     - 1.1157
      - V
      - ff_wcs_hot
      - schematic
      - met
    * - Power-good high after the end of the ramp, the specification's limit
      - at most 20
-     - 5.7848
+     - 5.7459
      - us
      - ss_bcs_cold
      - schematic
      - met
    * - Reference current 20 us after the ramp, the specification's limit
      - at least 10
-     - 20.346
+     - 20.345
      - nA
      - ff_wcs_cold
      - schematic
      - met
    * - Rail current with no RF at 1.0 V, the specification's typical limit held at the crossings
      - at most 0.5
-     - 0.51628
+     - 0.48216
      - uA
      - ff_wcs_hot
      - schematic
-     - missed
+     - met
    * - Core rail current at 0.95 V with the reference running, the plan's budget
      - at most 0.25
-     - 0.74092
+     - 0.24496
      - uA
-     - ff_cold sample 6
+     - ff_cold sample 17
      - schematic
-     - missed
+     - met
    * - Core rail current at 1.3 V with the reference running, the plan's budget
      - at least 80
-     - 416
+     - 396.06
      - uA
-     - ff_wcs_cold sample 9
+     - ff_wcs_cold sample 5
      - schematic
      - met
    * - Rail where the clamp takes 1 uA at the trimmed code, at 0 and 70 C, the project row
      - at least 1.1, at most 1.285
-     - 1.2506
+     - 1.2514
      - V
-     - ff_wcs_cold sample 9
+     - ff_wcs_cold sample 5
      - schematic
      - met
    * - Shunt limiter loop phase margin while clamping, the specification's limit
      - at least 45
-     - 50.81
+     - 50.71
      - deg
      - ff_wcs_hot
      - schematic
