@@ -45,8 +45,10 @@ case and, where it has run, what it gave in the fresh-clone CI run of commit c72
        and the storage capacitor's mean current is within 1 % of the load current. A failed
        search prints no figure and exits non-zero.
      - Rows rf_power_error_* and rf_cap_error_*, and rf_precharge_spread, which runs -19 dBm
-       from 0.80 V and 1.10 V at tt (spread 0 mV). tests/test_steady.py holds a synthetic I(V)
-       with a known zero, a steep clamp and one with no zero.
+       from 0.80 V and 1.10 V at tt (spread 1.602 mV, by-hand run on the extracted core with
+       the search that takes the rail's conductance against the pre-charge; doc/failures.rst,
+       Rail conductance read from a fallen rail). tests/test_steady.py holds a synthetic I(V)
+       with a known zero, a steep clamp, one with no zero and a slowly decaying clamp gate.
    * - R4
      - If the trim search re-expands the netlist for every code, each code runs on a new
        mismatch draw and the trimmed threshold passes or fails by chance.
@@ -319,3 +321,76 @@ The change was withdrawn (commit 95ef2a8).
 Cases found harmless: a hand-over above the knee (it cannot be reached with a power-limited
 feed), cmim corners and extraction parasitics on the divider, MGD's charge injection, the ramp
 rows (driven by a stiff source) and the static current of MGD and its inverter.
+
+
+Review of the clamp-gate hold released by PG
+--------------------------------------------
+
+To cure the creep below the knee (S4), MGD's inverter was made to take PG instead of reference
+good, so that the clamp gate stays at 0 V until the rail has passed the rising threshold. A
+reviewer with only the specification and the changed plan worked the cases below from the
+kit's device models and small decks of the clamp, MGD and the inverter, with a stand-in
+amplifier and a -10 dBm feed of 2.3 V through 33 kohm. The rails of H1 to H3 are the
+reviewer's estimates from that stand-in, not runs of the circuit. The change was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 12 26 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With the reference running and the rail at 0.80 V when -10 dBm arrives into 100 pF, the
+       rail rises at about 0.4 V/us and passes 1.3 V before a comparator with a 1 to 5 us
+       delay raises PG. The gate then starts from 0 V at a high rail: 1.38 to 2.00 V, against
+       1.12 to 1.18 V with the hold released by reference good.
+     - Breaks the 1.3 V budget of the plan's step and start-up rows
+     - Keep the release at reference good, and cure the creep with a pull-down that grows
+       with a rail below the knee and leaves fast rises to CC.
+     - Not built. limiter_step starts at 1.0 V, where PG is already high, so a case starting
+       below the threshold is to come with that fix.
+   * - H2
+     - A cold start with the rail above 2 V when the reference runs holds the gate for the PG
+       delay as well, 5 to 6 us more.
+     - Harmless for the change
+     - None
+     - startup (startup_rail_max stays open).
+   * - H3
+     - A low glitch on PG while clamping lets MGD discharge the gate at about 3 V/us: 1.32 to
+       1.48 V at 100 pF for 200 ns.
+     - Risk
+     - A slow inverter, so that MGD acts only on a PG that stays low for about 1 us.
+     - Not built.
+   * - H4
+     - PG falls on a load step. In the 100 kohm to 1 Mohm range it does not fall at -10 dBm,
+       and below the knee the clamp is off anyway.
+     - Harmless
+     - None
+     - Not built.
+   * - H5
+     - The loop and limiter_step from 1.0 V run with PG high, so they are as before. The
+       inverter adds 4 fF to PG.
+     - Harmless
+     - None
+     - signoff run signoff/core.toml passed on the changed core (LVS, DRC, core_clamp_130).
+   * - H6
+     - Idle at 1.0 V: PG is high, so MGD is off as before.
+     - Harmless
+     - None
+     - Not run.
+   * - H7
+     - PG is the chip's pin, so a short on it would disable the limiter.
+     - Risk
+     - Drive MGD from inside pgood, with the pin buffered apart.
+     - Not built.
+   * - H8
+     - Above PG the creep remains: a rise from 0.93 V lifts the gate about 0.17 V, where the
+       clamp at ff and 70 C takes microamps.
+     - Risk for the charge-up record
+     - The pull-down of H1.
+     - Fed 1.45 V through 70 kohm into 100 pF at ff and 70 C on the changed extracted core:
+       PG at 10.5 us, rail 1.099 V at 20 us and 1.127 V at 60 us, against PG at 12.2 us and
+       0.875 V and 0.938 V on the committed core (by-hand runs, doc/failures.rst).

@@ -306,6 +306,37 @@ with a rail above the knee. A matching path that grows the tail with a rail belo
 planned fix, and until then the cold start takes the rail to the knee in hundreds of
 microseconds.
 
+We tried holding the clamp gate until PG instead of until reference good: MGD's inverter took
+PG, so the gate stayed at 0 V until the rail had passed the rising threshold. Fed 1.45 V
+through 70 kohm into 100 pF at ff and 70 C on the extracted core, PG rose at 10.5 us instead of
+12.2 us and the rail was at 1.099 V at 20 us instead of 0.875 V (by-hand runs of the extracted core of
+commit 6524a8d and of the changed core, code 8). Above PG the same creep remained, at about 0.7 mV/us
+from 1.10 V, because the rise from the threshold lifts the gate by about 0.17 V, where the
+clamp at ff and 70 C already takes microamps. The change passed LVS, DRC and the core's row,
+but the review of it (doc/design_review.rst) found that it puts the clamp's fast path behind
+the comparator's delay: a rail rising at 0.4 V/us through the threshold at -10 dBm into 100 pF
+would pass 1.3 V before PG rises, where the gate held from reference good rides up through CC
+from a lower rail. It was not kept. The remaining fix is a pull-down on the gate that grows with
+a rail below the knee and leaves fast rises to CC.
+
+Clamp gate lifted slowly after a late reference good
+----------------------------------------------------
+
+At slow_cold the reference starts late, so the rail can be above the knee when reference good
+releases the clamp gate, and then only the amplifier can lift the gate. Fed 1.45 V through
+70 kohm into 100 pF on the extracted core of commit 6524a8d at slow_cold, reference good rose
+at 22.0 us with the rail at 1.286 V, and the rail then rose to 1.384 V at 30 us and still stood at 1.427 V at
+60 us. On the schematic the gate rose from 0.11 V at 30 us to 0.18 V at 100 us, and the clamp
+took 18 nA at 30 us and 0.2 uA at 100 us, against the 3.6 uA that the feed puts in at the knee.
+The pair's error at the tap was about 40 mV, yet the amplifier drove the gate with about 1.2 nA,
+because the adaptive tail fired in bursts about 8 us apart (Y rose until MN4 conducted, the
+tail grew to 6 to 30 nA, and both collapsed within a microsecond) instead of staying grown.
+With the load mirror MN1 to MN3 cut to units of 1/8, so that N1 follows the tail faster, the
+tail stayed at 20 to 27 nA, but the gate still rose only 0.03 V in 20 us, because MN2 then sank
+nearly all that M2 gave (schematic, by-hand run; not kept). The
+cold start's end rail of 2.365 V at slow_cold, 1 us after PG (fresh-clone CI run of commit
+6524a8d), is the same fault seen from RF. It is open under startup_rail_max.
+
 Steady-state search started above the rail's rest point
 -------------------------------------------------------
 
@@ -327,3 +358,26 @@ commit 952a3b6, whose path at tt the rule of commit 4ed45f4 keeps). The
 first form of this test, with any falling rail, also fired at slow_cold, where the first
 source level was too weak to conduct and the rail only drained through the load, and walked
 the pre-charge down to 0.17 V (commit 952a3b6, by-hand run).
+
+Rail conductance read from a fallen rail
+----------------------------------------
+
+At tt, -19 dBm into 1 Mohm, the searches from pre-charges of 0.80 V and 1.10 V stopped
+15.755 mV apart (fresh-clone CI run of commit 6524a8d). The search's log showed why: the run
+from 0.80 V settled on a run at a 1.1872 V rail whose capacitor still charged at 6.2 uA,
+because its nearest run, pre-charged at 1.2163 V above the knee, fell to 1.1888 V within its
+window while the clamp, its gate still set by the pre-charge, sank 117 uA. The search took
+the rail's conductance as the chord of capacitor current against the window's mean rail, so
+that pair read 77 mS and an implied rail error of 0.08 mV. The same estimator printed a PCE
+of -68 % at slow_cold, -19 dBm into 1 Mohm, because it counted the capacitor's power as
+output, and a discharging capacitor on a clamped rail feeds the clamp, not the load.
+
+The chord is now taken against the pre-charge, which is the state that set each run's
+current, and PCE is the load's power scaled from the window's rail to the rest rail that the
+search infers (the pre-charge plus the implied error), over the delivered power. On the
+search's own test with a slowly decaying clamp gate (tests/test_steady.py), the old chord
+settled 33 mV from the rest point with the capacitor at -243 uA and the new one within
+0.3 mV. The by-hand rf_precharge run at tt on the extracted core of commit 81af232 with the
+new search gave 1.2030 V and 1.2046 V, 1.602 mV apart, and rf_steady at slow_cold gave a PCE
+of 57.8 % at -16 dBm into 100 kohm and 11.6 % at -19 dBm into 1 Mohm, where the rail sits at
+the knee and the clamp takes most of the power.

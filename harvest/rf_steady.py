@@ -75,7 +75,7 @@ def port_power(path):
 
 
 def measure(path, rload):
-    """Delivered power, capacitor and load currents and output power over the window."""
+    """Delivered power, capacitor and load currents, load power and rail over the window."""
     time, columns = ngspice.read_wrdata(path, 10)
     vp, ip, vn, inn, vrail, istore = columns[:6]
     start, stop = waveform.cycles_window(PERIOD, CYCLES, MEASURED)
@@ -86,10 +86,9 @@ def measure(path, rload):
     start = max(stop - MEASURED * PERIOD, time[0])
     delivered = waveform.window_mean(time, vp * ip + vn * inn, start, stop)
     cap_current = waveform.window_mean(time, istore, start, stop)
-    cap_power = waveform.window_mean(time, vrail * istore, start, stop)
     load_power = waveform.window_mean(time, vrail ** 2, start, stop) / rload
     rail = waveform.window_mean(time, vrail, start, stop)
-    return delivered, cap_current, rail / rload, load_power + cap_power, rail
+    return delivered, cap_current, rail / rload, load_power, rail
 
 
 def starting_point(prf_dbm, rload):
@@ -133,8 +132,8 @@ def main(argv=None):
             point, count = settle(folder / f"from{index}", args.prf_dbm, args.rload, precharge, code, args.port)
             if point is None:
                 return 1
-            rails.append(point.rail_v)
-            print(f"vrail_from{index}_v = {point.rail_v:.5f}")
+            rails.append(point.rest_v)
+            print(f"vrail_from{index}_v = {point.rest_v:.5f}")
         print(f"precharge_spread_mv = {1e3 * abs(rails[0] - rails[1]):.3f}")
         return 0
     point, count = settle(folder, args.prf_dbm, args.rload, args.precharge, code, args.port)
@@ -144,7 +143,7 @@ def main(argv=None):
     available = available_w(point.amplitude)
     leaving = port_power(folder / point.data)
     print(f"pce_pct = {steady.efficiency_pct(point):.4f}")
-    print(f"vrail_v = {point.rail_v:.5f}")
+    print(f"vrail_v = {point.rest_v:.5f}")
     print(f"pdel_uw = {1e6 * point.delivered_w:.4f}")
     print(f"pdel_error_pct = {100 * abs(point.power_error(target)):.4f}")
     print(f"icap_error_pct = {100 * abs(point.current_error()):.4f}")

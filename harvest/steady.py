@@ -14,9 +14,10 @@ class Point:
     delivered_w: float
     cap_current_a: float
     load_current_a: float
-    output_w: float
-    rail_v: float
+    load_w: float                # load power over the window
+    rail_v: float                # window mean of the rail
     rail_error_v: float = None   # set by the search once the rail's conductance is known
+    rest_v: float = None         # the rail at rest that the search infers, set with rail_error_v
 
     def power_error(self, target_w):
         return self.delivered_w / target_w - 1.0
@@ -87,21 +88,29 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
 
 
 def conductance(point, others, span_v=0.02):
-    """Rail conductance from the point and the nearest other pre-charge, or None.
+    """Rail conductance at the point's pre-charge, from the nearest other pre-charge, or None.
+
+    The slope is the capacitor current against the pre-charge, never against the window's
+    mean rail. A run pre-charged above the knee starts with the clamp's gate set by the
+    pre-charge, and that gate decays slowly: the rail falls tens of millivolts below the knee
+    within the window while the clamp still sinks a hundred microamps. Paired by its fallen
+    rail with a run still charging just below the knee, it reads a conductance tens of times
+    too high and lets a charging run pass as settled. By pre-charge the pair lies as far
+    apart as the states that made the currents.
 
     The other run must lie within span_v, because a chord across a clamp's exponential
     reads the conductance too high below and too low above.
     """
     best = None
     for other in others:
-        gap = abs(other.rail_v - point.rail_v)
+        gap = abs(other.precharge - point.precharge)
         if other is point or gap < 1e-5 or gap > span_v:
             continue
-        if best is None or abs(other.rail_v - point.rail_v) < abs(best.rail_v - point.rail_v):
+        if best is None or gap < abs(best.precharge - point.precharge):
             best = other
     if best is None:
         return None
-    slope = -(point.cap_current_a - best.cap_current_a) / (point.rail_v - best.rail_v)
+    slope = -(point.cap_current_a - best.cap_current_a) / (point.precharge - best.precharge)
     return slope if slope > 0 else None
 
 
@@ -112,11 +121,12 @@ def _settled(near, target_w, tolerance, rail_tolerance_v):
         g = conductance(point, near)
         if g is not None:
             point.rail_error_v = point.cap_current_a / g
+            point.rest_v = point.precharge + point.rail_error_v
         else:
-            bound = _bracket_bound(point, near)
-            if bound is None:
+            bracket = _bracket_bound(point, near)
+            if bracket is None:
                 continue
-            point.rail_error_v = bound
+            point.rail_error_v, point.rest_v = bracket
         if abs(point.power_error(target_w)) > tolerance:
             continue
         if abs(point.rail_error_v) > rail_tolerance_v:
@@ -127,16 +137,20 @@ def _settled(near, target_w, tolerance, rail_tolerance_v):
 
 
 def _bracket_bound(point, near):
-    """Bound on the point's rail error from a near run whose capacitor current has the other
-    sign, or None.
+    """Bound on the point's rail error and the rest it implies, from the nearest near run
+    whose capacitor current has the other sign, or None.
 
     A bracket can close to within ngspice's noise, tens of nanoamps, where two runs lie too
-    close for a slope; the rest point then lies between them, so their distance bounds it.
+    close for a slope; the rest point then lies between them, so their distance bounds the
+    error and their middle stands for the rest.
     """
-    bounds = [max(abs(other.precharge - point.precharge), abs(other.rail_v - point.rail_v))
-              for other in near
+    others = [other for other in near
               if other is not point and other.cap_current_a * point.cap_current_a < 0]
-    return min(bounds) if bounds else None
+    if not others:
+        return None
+    other = min(others, key=lambda o: max(abs(o.precharge - point.precharge), abs(o.rail_v - point.rail_v)))
+    bound = max(abs(other.precharge - point.precharge), abs(other.rail_v - point.rail_v))
+    return bound, 0.5 * (point.precharge + other.precharge)
 
 
 def _power_law(history, exponent, exponent_range):
@@ -216,4 +230,16 @@ def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high
 
 
 def efficiency_pct(point):
-    return 100.0 * point.output_w / point.delivered_w
+    """PCE at the rail's rest: the load's power scaled from the window's rail to the rest
+    that the search inferred.
+
+    This is the correction for the rail's drift over the window. Counting the capacitor's
+    power as output instead is right only where all of that current would reach the load
+    at rest; on a clamped rail the clamp takes it, and a run settling at 0.7 mV with the
+    capacitor discharging at 8 uA read a PCE of -68 %.
+    """
+    if point.rest_v is None:
+        raise SearchError("the point has no inferred rest rail")
+    if point.delivered_w <= 0 or point.rail_v <= 0:
+        raise SearchError("delivered power and rail must be positive")
+    return 100.0 * point.load_w * (point.rest_v / point.rail_v) ** 2 / point.delivered_w

@@ -243,7 +243,8 @@ def test_steady_measure_known(tmp_path):
     assert delivered == pytest.approx(0.4 ** 2 / (2 * 3200.0), rel=2e-3)
     assert cap == pytest.approx(1e-7, rel=1e-6)
     assert load == pytest.approx(1e-5, rel=1e-6)
-    assert output == pytest.approx(1e-5 + 1e-7, rel=1e-6)
+    # the load's power alone: the capacitor's current is no output
+    assert output == pytest.approx(1e-5, rel=1e-6)
     assert rail == pytest.approx(1.0)
 
 

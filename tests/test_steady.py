@@ -3,7 +3,7 @@ import math
 import pytest
 from scipy.optimize import brentq
 
-from harvest.steady import Point, SearchError, efficiency_pct, search
+from harvest.steady import Point, SearchError, _settled, conductance, efficiency_pct, search
 
 
 def thevenin(open_per_volt=6.0, rout=60e3, rin=3200.0, rload=100e3, clamp=None, rin_per_volt=0.0,
@@ -15,8 +15,7 @@ def thevenin(open_per_volt=6.0, rout=60e3, rin=3200.0, rload=100e3, clamp=None, 
         shunt = clamp(precharge) if clamp else 0.0
         load = precharge / rload
         cap = source - load - shunt
-        return Point(amplitude, precharge, delivered, cap, load, precharge ** 2 / rload + precharge * cap,
-                     precharge)
+        return Point(amplitude, precharge, delivered, cap, load, precharge ** 2 / rload, precharge)
     return simulate
 
 
@@ -66,9 +65,16 @@ def test_bad_inputs_fail():
         search(broken, 25e-6, amplitude=0.06, precharge=0.5)
 
 
-def test_efficiency_is_output_over_delivered():
-    point = Point(0.1, 1.0, 25e-6, 0.0, 1e-5, 1e-5, 1.0)
+def test_efficiency_is_load_power_at_rest_over_delivered():
+    point = Point(0.1, 1.0, 25e-6, 0.0, 1e-5, 1e-5, 1.0, rail_error_v=0.0, rest_v=1.0)
     assert efficiency_pct(point) == pytest.approx(40.0)
+    # a rail 10 % below its rest: the load takes 1.21 times its window power at rest
+    low = Point(0.1, 0.9, 25e-6, 1e-6, 0.9e-5, 0.81e-5, 0.9, rail_error_v=0.1, rest_v=1.0)
+    assert efficiency_pct(low) == pytest.approx(40.0)
+    high = Point(0.1, 1.1, 25e-6, -1e-6, 1.1e-5, 1.21e-5, 1.1, rail_error_v=-0.1, rest_v=1.0)
+    assert efficiency_pct(high) == pytest.approx(40.0)
+    with pytest.raises(SearchError):
+        efficiency_pct(Point(0.1, 1.0, 25e-6, 0.0, 1e-5, 1e-5, 1.0))
 
 
 def test_steep_clamp_converges():
@@ -217,3 +223,56 @@ def test_weak_first_run_keeps_its_precharge():
     assert history[0].precharge == 0.2
     assert history[0].delivered_w < 0.1 * 4e-6
     assert abs(point.rail_v - settled_rail(base, point.amplitude)) <= 1.5e-3
+
+
+def gate_memory(amplitude, precharge):
+    """A rail at -19 dBm into 1 Mohm whose clamp gate keeps its pre-charge state: a run
+    pre-charged above the knee sinks the clamp current of its pre-charge while its rail falls
+    through the window, as the extracted limiter does at tt."""
+    delivered = 12.5e-6 * (amplitude / 0.1) ** 4
+    source = 6.3e-6 * (amplitude / 0.1) ** 2
+    clamp = lambda v: min(5e-6 * math.exp((v - 1.204) / 0.004), 400e-6)
+    cap = source - precharge / 1e6 - clamp(precharge)
+    # the window's mean rail moves by the capacitor's charge over 0.2 us into 1 nF
+    rail = precharge + cap * 0.2e-6 / 1e-9
+    load = rail / 1e6
+    return Point(amplitude, precharge, delivered, cap, load, rail * load, rail)
+
+
+def gate_memory_rest(amplitude):
+    return brentq(lambda v: gate_memory(amplitude, v).cap_current_a, 0.5, 1.3, xtol=1e-7)
+
+
+def test_fallen_run_gives_no_conductance():
+    # two runs of the search from 0.80 V at tt, -19 dBm into 1 Mohm (fresh-clone CI run of
+    # commit 6524a8d): the second was pre-charged at 1.2163 V and its rail fell to 1.1888 V
+    # with the capacitor discharging at 117 uA; the first still charges at 6.2 uA
+    charging = Point(0.10033, 1.1859, 12.622e-6, 6205.42e-9, 1187.16e-9, 1.409e-6, 1.1872)
+    fallen = Point(0.10008, 1.2163, 12.486e-6, -117265.46e-9, 1188.84e-9, 1.413e-6, 1.1888)
+    near = [fallen, charging]
+    assert _settled(near, 12.59e-6, 0.01, 1e-3) is None
+    # their rails lie 1.6 mV apart, but their pre-charges 30.4 mV, past a chord's span, so
+    # only the bracket bounds the error, and by their pre-charges
+    assert conductance(charging, near) is None
+    assert charging.rail_error_v == pytest.approx(1.2163 - 1.1859, rel=1e-9)
+    assert charging.rest_v == pytest.approx(0.5 * (1.2163 + 1.1859), rel=1e-9)
+
+
+def test_gate_memory_settles_at_rest():
+    target = 12.5e-6
+    for start in (0.80, 1.10):
+        point, history = search(gate_memory, target, amplitude=0.0887, precharge=start)
+        rest = gate_memory_rest(point.amplitude)
+        assert abs(point.rest_v - rest) <= 1e-3
+        # at rest the clamp takes what the load does not, so PCE is the load's share
+        assert efficiency_pct(point) == pytest.approx(100 * rest ** 2 / 1e6 / point.delivered_w, rel=5e-3)
+
+
+def test_clamped_pce_counts_no_capacitor_power():
+    # a settled run on a steep clamp still moves microamps through the capacitor; PCE is
+    # the load's power at the inferred rest, never the capacitor's power
+    clamp = lambda v: 1e-9 * math.exp((v - 0.95) / 0.0125)
+    simulate = thevenin(open_per_volt=20.0, rout=60e3, rload=1e6, clamp=clamp)
+    point, _ = search(simulate, 100e-6, amplitude=0.25, precharge=1.2)
+    rest = settled_rail(simulate, point.amplitude)
+    assert efficiency_pct(point) == pytest.approx(100 * rest ** 2 / 1e6 / point.delivered_w, rel=2e-3)
