@@ -306,7 +306,7 @@ with a rail above the knee. A matching path that grows the tail with a rail belo
 planned fix, and until then the cold start takes the rail to the knee in hundreds of
 microseconds.
 
-We tried holding the clamp gate until PG instead of until reference good: MGD's inverter took
+The first attempt held the clamp gate until PG instead of until reference good: MGD's inverter took
 PG, so the gate stayed at 0 V until the rail had passed the rising threshold. Fed 1.45 V
 through 70 kohm into 100 pF at ff and 70 C on the extracted core, PG rose at 10.5 us instead of
 12.2 us and the rail was at 1.099 V at 20 us instead of 0.875 V (by-hand runs of the extracted core of
@@ -316,8 +316,42 @@ clamp at ff and 70 C already takes microamps. The change passed LVS, DRC and the
 but the review of it (doc/design_review.rst) found that it puts the clamp's fast path behind
 the comparator's delay: a rail rising at 0.4 V/us through the threshold at -10 dBm into 100 pF
 would pass 1.3 V before PG rises, where the gate held from reference good rides up through CC
-from a lower rail. It was not kept. The remaining fix is a pull-down on the gate that grows with
-a rail below the knee and leaves fast rises to CC.
+from a lower rail. It was not kept.
+
+The second and third attempts were by-hand runs on the schematic of commit 81af232, the
+limiter's subcircuit edited in a copy of the cells. The creep deck fed 1.45 V through 70 kohm
+into 100 pF from an empty rail at ff and 70 C, code 8; the step deck held the limiter_step
+feed at 1.0 V for 60 us from an empty rail and then stepped it, with 100 pF, at the search's
+code of each corner (6 at slow_cold, 8 here at fast_hot for both circuits). Without either
+change the creep deck gave PG at 12.29 us and the rail at 0.871, 0.903 and 0.934 V at 20, 40
+and 60 us, and the step deck peaked at 1.208 V at slow_cold and 1.126 V at fast_hot.
+
+The second attempt added a comparator on the pair's tail: a VP-side branch of 0.5/4 against
+a VT-side branch of 0.5/4 whose mirror sinks twice its current, so that its output goes high
+only with the tap about 25 mV below V_T, and that output switched an NMOS from the clamp gate
+to ground in series with a mirror of eight times the pair's VP-side current. Nothing flows
+with the gate at 0 V, so the idle current stays as it was. The creep deck gave PG at 11.82 us
+and the rail at 0.935, 1.074 and 1.124 V, but the step deck ran to 1.790 V at fast_hot and
+settled at 1.546 V. After the step the gate stayed at 0.29 V, lifted through CC, while the
+rail stood below the knee: the limit followed the pair's own current, and with the pair
+starved (N1 at 60 mV) the switch could not lower the gate.
+
+The third attempt gave the switch a limit from ILIM instead (ILIM/4 into a diode, mirrored
+128 times) and added the other side of a window: a VT-side branch of 0.5/4 against twice a
+mirror of the VP-side current, whose output switched a PMOS source of 20 times ILIM into the
+gate, with the tap about 25 mV above V_T. The creep deck gave PG at 11.41 us and the
+rail at 1.039, 1.179 and 1.191 V, and the step deck peaked at 1.247 V at fast_hot, but at
+slow_cold it peaked at 1.331 V, over the 1.3 V of limiter_step_peak (1.208 V without the
+change). There the sink was still on while the 100 pF rail rose through the window, and the
+source's comparator stayed low with the rail 0.3 V above the knee, because its branch took
+0.5 of the pair's 9.5 units of a tail of a few nanoamps. It was not kept.
+
+The three attempts show the cause: the CC path that holds limiter_step under 1.3 V at
+slow_cold is the one that lifts the gate below the knee, and the amplifier moves the gate
+with about half a tail of a few nanoamps in either direction. A fix needs an output stage
+that drives the gate with tens of nanoamps both ways at slow_cold, released within a
+fraction of a microsecond of the knee, and draws nothing with the gate at 0 V; it is not
+built, and the row stays in signoff/pending.
 
 Clamp gate lifted slowly after a late reference good
 ----------------------------------------------------
