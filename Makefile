@@ -78,8 +78,8 @@ rules: layout
 
 # after a whole run: the README's results and the CPU table of doc/cpu.rst
 results:
-	$(PYTHON) -m harvest.results --run "$(RUN)"
-	$(PYTHON) -m harvest.results --run "$(RUN)" --table build/signoff/crossings/spec/table.md --readme doc/crossings.rst
+	$(PYTHON) -m harvest.results --run "$(RUN)" --config signoff/harvest.toml
+	$(PYTHON) -m harvest.results --run "$(RUN)" --table build/signoff/crossings/spec/table.md --readme doc/crossings.rst --config signoff/crossings.toml
 
 cpu:
 	$(PYTHON) -m harvest.cpu_report --corner slow_cold

@@ -13,7 +13,7 @@ wellspring-harvest is the RF energy-harvesting front end of a battery-free impla
 
 ## Results
 
-Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist (Source says extracted); bias and pgood are still schematics, and the model is not built. signoff names a row's source "schematic" whenever any block of its bench is a schematic, so rows that simulate the extracted core together with bias or pgood say schematic. The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
+Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist; bias and pgood are still schematics, and the model is not built. Source names the blocks of the row's bench and whether each ran from its extraction or its schematic, read from the bench's cells in the configuration (signoff's own status says only "on the schematic" once any block of a bench is a schematic). The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
 
 <!-- results start -->
 
