@@ -125,6 +125,7 @@ Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match 
 
 - doc/design_review.rst: the review of the plan and the run that covers each finding.
 - doc/failures.rst: design failures met on the way, with cause and fix.
+- doc/attempts/: one record for each of the three attempts at a row that stays unmet, which the row names as out of reach.
 - doc/cpu.rst: the time each bench takes and CI's total.
 - doc/crossings.rst: the crossings of the specification's ranges and their results.
 - doc/core_layout.png: the drawn core, from build/core.gds.
