@@ -4,7 +4,7 @@ LEAVES := rect_stage limiter bias pgood
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test pytest signoff results cpu clean layout layout-png rules extracted
+.PHONY: all netlists test pytest signoff results cpu clean layout layout-png rules extracted osdi
 .SECONDARY:
 
 all: netlists
@@ -28,6 +28,13 @@ build/cells/core.spice: build/xschem/rect_stage.spice netlist/rectifier.spice bu
 build/cells/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
+
+# BEHAVIOURAL MODEL
+osdi: build/harvester.osdi
+
+build/harvester.osdi: model/harvester.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 test: pytest signoff
 

@@ -13,7 +13,7 @@ wellspring-harvest is the RF energy-harvesting front end of a battery-free impla
 
 ## Results
 
-Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist; bias and pgood are still schematics, and the model is not built. Source names the blocks of the row's bench and whether each ran from its extraction or its schematic, read from the bench's cells in the configuration (signoff's own status says only "on the schematic" once any block of a bench is a schematic). The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
+Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist; bias and pgood are still schematics, and the model has no bench yet. Source names the blocks of the row's bench and whether each ran from its extraction or its schematic, read from the bench's cells in the configuration (signoff's own status says only "on the schematic" once any block of a bench is a schematic). The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
 
 <!-- results start -->
 
@@ -90,6 +90,7 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | bias | xschem/bias.sch | xschem leaf, typed out by xschem/gen_housekeeping.py |
 | pgood | xschem/pgood.sch | xschem leaf, typed out by xschem/gen_housekeeping.py |
 | harvester | netlist/harvester.spice | hand-written SPICE, the top |
+| harvester model | model/harvester.va | Verilog-A, compiled by OpenVAF (`make osdi`); its parameters come from harvest/model_fit.py, whose model bench is not built yet |
 
 The Makefile netlists the leaves with xschem and joins them into build/cells/, which the sign-off configurations list as the cells core, bias and pgood. The benches include netlist/harvester.spice above them. `make extracted` draws the core, has signoff extract it (capacitance only), and merges its parallel fingers into instances with m (layout/reduce.py), which the configurations simulate in place of the core's schematic. signoff/core.toml signs off the drawn core alone on Magic's own extraction, and layout/rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS (`make rules`).
 
