@@ -47,7 +47,7 @@ CORES := $(shell nproc)
 SIDE_CORES := $(shell echo $$(( $(CORES) > 3 ? $(CORES) * 3 / 8 : 1 )))
 MAIN_CORES := $(shell echo $$(( $(CORES) - $(SIDE_CORES) > 0 ? $(CORES) - $(SIDE_CORES) : 1 )))
 
-signoff: netlists extracted
+signoff: netlists extracted osdi
 	@test "$(sort $(RUNS))" = "signoff/core.toml signoff/crossings.toml signoff/harvest.toml" || \
 	  { echo "signoff: the configurations are $(RUNS), not those this target runs"; exit 1; }
 	@echo "== signoff run signoff/core.toml"

@@ -415,3 +415,20 @@ settled 33 mV from the rest point with the capacitor at -243 uA and the new one 
 new search gave 1.2030 V and 1.2046 V, 1.602 mV apart, and rf_steady at slow_cold gave a PCE
 of 57.8 % at -16 dBm into 100 kohm and 11.6 % at -19 dBm into 1 Mohm, where the rail sits at
 the knee and the clamp takes most of the power.
+
+Model fit started from the powers grouped by their median
+---------------------------------------------------------
+
+The first model bench runs at tt, slow_cold and fast_hot (by-hand signoff sim of the model
+bench) stopped at the fit: its start took a straight line I(V) through the points below and
+above the median delivered power, and with three source levels the lower group joined the
+-22 dBm runs with some -16 dBm runs, whose currents differ tenfold, so the line rose with
+the rail and the fit refused it. The start now writes the rail current as
+I = a0 x^alpha - b0 x^beta V, which is linear in a0 and b0 for given exponents, and takes
+the best of a grid over the two exponents, with no grouping. On the tt records of that run
+the fit then gave the rectifier's current within 0.7 % at -16 and -10 dBm but 7 to 31 % off
+at -22 dBm, where it is under 2 uA, and the pins' resistance within 9 % (by-hand fit of the bench's records). The
+rectifier between 0.5 and 1.1 V is close to a current source, so its open-circuit voltage
+and output resistance are poorly set apart (11.96 V and 1.9 Mohm at 10 uW at slow_cold):
+the model holds the current over the rails it was fitted on, not an open-circuit voltage to
+quote.

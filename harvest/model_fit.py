@@ -88,20 +88,26 @@ def fit_rectifier(p_w, vrail_v, irail_a):
 
 
 def _rectifier_start(x, v, i):
-    """A start for the rectifier fit: a line I(V) at the lowest and the highest powers."""
-    lines = []
-    for pick in (x <= np.median(x), x >= np.median(x)):
-        if pick.sum() < 2 or np.ptp(v[pick]) <= 0:
-            raise FitError("each end of the power range needs two rail voltages")
-        slope, offset = np.polyfit(v[pick], i[pick], 1)
-        if slope >= 0:
-            raise FitError("the rail current does not fall as the rail rises")
-        rout = -1.0 / slope
-        lines.append((np.mean(x[pick]), math.log(offset * rout), math.log(rout)))
-    (x0, lv0, lr0), (x1, lv1, lr1) = lines
-    span = x1 - x0 if x1 != x0 else 1.0
-    voc_exp, rout_exp = (lv1 - lv0) / span, (lr1 - lr0) / span
-    return [lv0 - voc_exp * x0, voc_exp, lr0 - rout_exp * x0, rout_exp]
+    """A start for the rectifier fit, with no grouping of the points by power.
+
+    Written as I = a0 x^alpha - b0 x^beta V, the current is linear in a0 and b0 for given
+    exponents, so a grid over the two exponents with a linear fit at each gives the start.
+    """
+    best = None
+    for alpha in np.arange(-1.0, 2.0001, 0.05):
+        for beta in np.arange(-1.5, 1.5001, 0.05):
+            a = np.column_stack([np.exp(alpha * x), -np.exp(beta * x) * v])
+            (a0, b0), *_ = np.linalg.lstsq(a, i, rcond=None)
+            if a0 <= 0 or b0 <= 0:
+                continue
+            error = np.sum((a @ np.array([a0, b0]) - i) ** 2)
+            if best is None or error < best[0]:
+                best = (error, a0, b0, alpha, beta)
+    if best is None:
+        raise FitError("no start: the rail current does not fall as the rail rises")
+    _, a0, b0, alpha, beta = best
+    # V_oc = a / b and R_out = 1 / b
+    return [math.log(a0 / b0), alpha - beta, -math.log(b0), -beta]
 
 
 def fit_power_law(p_w, vrail_v, value, name):

@@ -39,7 +39,7 @@ module harvester(rfp, rfn, vrail, vss);
     parameter real i_hk = 0.25e-6 from [0:inf);
     parameter real v_hk = 0.1 from (0:inf);           // rail where housekeeping has reached it
     // averaging of the delivered power, long against the RF period
-    parameter real tau_p = 100e-9 from (0:inf);
+    parameter real tau_p = 20e-9 from (0:inf);
     parameter real p_floor = 1e-9 from (0:inf);       // W, keeps the power laws finite at no input
     parameter real v_smooth = 1e-3 from (0:inf);      // V, rounds the rectifier's turn-off
 

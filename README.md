@@ -13,7 +13,7 @@ wellspring-harvest is the RF energy-harvesting front end of a battery-free impla
 
 ## Results
 
-Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist; bias and pgood are still schematics, and the model has no bench yet. Source names the blocks of the row's bench and whether each ran from its extraction or its schematic, read from the bench's cells in the configuration (signoff's own status says only "on the schematic" once any block of a bench is a schematic). The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
+Every row of the specification and the project's own rows, as the last whole sign-off run gave them. The core (rectifier and limiter) is drawn, and every row that simulates it runs on its extracted netlist; bias and pgood are still schematics. Source names the blocks of the row's bench and whether each ran from its extraction or its schematic, read from the bench's cells in the configuration (signoff's own status says only "on the schematic" once any block of a bench is a schematic). The worst corner is named under Where. Rows that miss stand in signoff/pending with the reason. `make results RUN="..."` writes this table from the run's spec/table.md.
 
 <!-- results start -->
 
@@ -90,7 +90,7 @@ The project needs `signoff`, the sign-off command installed on this machine, bes
 | bias | xschem/bias.sch | xschem leaf, typed out by xschem/gen_housekeeping.py |
 | pgood | xschem/pgood.sch | xschem leaf, typed out by xschem/gen_housekeeping.py |
 | harvester | netlist/harvester.spice | hand-written SPICE, the top |
-| harvester model | model/harvester.va | Verilog-A, compiled by OpenVAF (`make osdi`); its parameters come from harvest/model_fit.py, whose model bench is not built yet |
+| harvester model | model/harvester.va | Verilog-A, compiled by OpenVAF (`make osdi`); its parameters come from the model bench's fit (harvest/model_fit.py) at each corner |
 
 The Makefile netlists the leaves with xschem and joins them into build/cells/, which the sign-off configurations list as the cells core, bias and pgood. The benches include netlist/harvester.spice above them. `make extracted` draws the core, has signoff extract it (capacitance only), and merges its parallel fingers into instances with m (layout/reduce.py), which the configurations simulate in place of the core's schematic. signoff/core.toml signs off the drawn core alone on Magic's own extraction, and layout/rules.py measures the kit's LU.b and wide-metal spacing rules on the GDS (`make rules`).
 
@@ -119,6 +119,7 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 | latch_resolve | benches/latch_resolve.sp | time for a stage with no RF to leave its symmetric point from a 10 mV imbalance |
 | startup | benches/startup.sp through harvest/coded.py | -10 dBm available, empty rail, 100 pF and 1 Mohm |
 | whole | benches/whole.sp through harvest/coded.py | -16 dBm available, rail pre-charged to 0.85 V, load enabled by PG |
+| model | harvest/model_bench.py | the trim search; the rectifier with the rail held at 0.5, 0.8 and 1.1 V at three source levels (delivered power, rail current, the pins' R and C from the fundamental); the limiter's DC sweep with the reference running; the fit of harvest/model_fit.py into a .model card for model/harvester.va; then rf_steady's search on the transistors and on the model at -16 dBm into 100 kohm (rail and PCE) and into 30 kohm (input resistance) |
 
 Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved at tt for -16 dBm into 100 kohm on the extracted core, whose pins are 8.03 kohm in parallel with 0.189 pF. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), and signoff/core.toml the drawn core alone.
 
