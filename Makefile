@@ -7,8 +7,12 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all netlists test pytest signoff results cpu clean layout layout-png rules extracted osdi
 .SECONDARY:
 
-all: netlists
-	signoff sim signoff/harvest.toml rf_steady --corner tt --at prf_dbm=-16 --at rload=100000
+# One steady-state run at tt, -16 dBm delivered into 100 kohm, on the drawn core; its own
+# figures are printed as a table, and signoff sim's whole output stays in build/make_run.log.
+all: netlists extracted osdi
+	@mkdir -p build
+	-signoff sim signoff/harvest.toml rf_steady --corner tt --at prf_dbm=-16 --at rload=100000 > build/make_run.log 2>&1
+	$(PYTHON) -m harvest.run_summary build/make_run.log
 
 netlists: build/cells/core.spice build/cells/bias.spice build/cells/pgood.spice
 

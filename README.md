@@ -70,7 +70,7 @@ The drawn core (three rectifier stages with their coupling and hold caps, and th
 On a fresh machine of this project's kind, from the repository's root:
 
 ```
-make          # netlists, then the whole front end at -16 dBm into 100 kohm at tt
+make          # netlists, the drawn core and the model, then one run at tt, -16 dBm into 100 kohm: a table of its own figures
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
