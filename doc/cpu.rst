@@ -2,22 +2,22 @@ CPU time
 ========
 
 The figures below come from the run folders of the sign-off run that ``.ci/run`` made on a
-fresh clone of commit 6524a8d on 2026-12-26, on an 8-core machine, read by ``make cpu``
+fresh clone of commit 0f0d193 on 2026-12-26, on an 8-core machine, read by ``make cpu``
 (harvest/cpu_report.py). A run's time is taken from the file stamps of its folder, from the
 command file to the newest file, and its points are the data rows that ngspice reported in
 that folder's logs. rf_precharge keeps its logs one folder lower, so its points are not
-counted. The core is simulated from its extraction with parallel fingers merged, and bias and
-pgood from their schematics.
+counted; the model bench keeps its block runs in folders below its own, so its points are
+not counted either. The core is simulated from its extraction with parallel fingers merged,
+and bias and pgood from their schematics.
 
-The whole CI run took 6310 s. harvest.toml's benches took 24448 core-seconds in
-164 runs, crossings.toml's 9320 in 355 runs and
-core.toml's 5, so 9.4 core-hours in all, against an aim of 30 minutes and
+The whole CI run took 5419 s. harvest.toml's benches took 22671 core-seconds in
+167 runs, crossings.toml's 7590 in 355 runs and
+core.toml's 6, so 8.4 core-hours in all, against an aim of 30 minutes and
 3 core-hours. This is open and stands in signoff/pending (ci_cpu). signoff starts the runs in
-the order of the rows that read them, the locked table's steady-state rows first, so the cold
-starts begin after the first searches, and the one at slow_cold then runs over half an hour,
-because PG rises 13.3 us into the start and the RF transient cost about 3.8 minutes a
-microsecond there in this run (3244 s). ramp_slow at fast_hot takes steps of about 0.25 us once the rail nears the
-knee and ran 1079 s. The crossings' 20 mismatch samples at each of eight
+the order of the rows that read them, the locked table's rows first, so the cold starts begin
+after the first searches, and the one at slow_cold ran 2626 s. ramp_slow at fast_hot ran
+869 s, and the model bench, whose block runs and two searches on the transistors run
+one after another, ran 1044 s at slow_cold. The crossings' 20 mismatch samples at each of eight
 crossings (pg_trim and clamp_iv) take most of crossings.toml's time, on the three cores that
 the Makefile gives them beside harvest.toml.
 
@@ -34,54 +34,59 @@ Slow and cold
      - Milliseconds a point
    * - clamp_iv
      - 20
-     - 15
+     - 12
      - 4245
-     - 3.53
+     - 2.80
    * - idle
      - 1
-     - 7
+     - 5
      - 2008
-     - 3.32
+     - 2.36
    * - limiter_step
      - 3
-     - 129
+     - 105
      - 45665
-     - 2.83
+     - 2.30
    * - loop
      - 1
-     - 31
+     - 34
      - 5106
-     - 5.99
+     - 6.61
+   * - model
+     - 1
+     - 1044
+     - 0
+     - n/a
    * - pg_trim
      - 21
-     - 25
+     - 22
      - 7020
-     - 3.61
+     - 3.19
    * - ramp
      - 1
-     - 24
+     - 28
      - 7674
-     - 3.12
+     - 3.58
    * - ramp_slow
      - 1
-     - 34
+     - 28
      - 11446
-     - 2.94
+     - 2.41
    * - rf_steady
      - 4
-     - 657
-     - 99515
-     - 6.60
+     - 498
+     - 84878
+     - 5.87
    * - startup
      - 1
-     - 3244
+     - 2626
      - 5616
-     - 577.60
+     - 467.63
    * - whole
      - 1
-     - 1155
+     - 902
      - 205780
-     - 5.61
+     - 4.38
 
 Typical
 -------
@@ -96,59 +101,64 @@ Typical
      - Milliseconds a point
    * - clamp_iv
      - 20
-     - 17
+     - 12
      - 4245
-     - 4.00
+     - 2.78
    * - idle
      - 1
-     - 5
+     - 6
      - 2008
-     - 2.47
+     - 3.10
    * - limiter_step
      - 3
-     - 138
+     - 98
      - 45666
-     - 3.02
+     - 2.15
    * - loop
      - 1
-     - 62
+     - 42
      - 5106
-     - 12.13
+     - 8.24
+   * - model
+     - 1
+     - 910
+     - 0
+     - n/a
    * - pg_trim
      - 21
-     - 30
+     - 24
      - 7020
-     - 4.24
+     - 3.49
    * - ramp
      - 1
-     - 22
+     - 25
      - 7669
-     - 2.91
+     - 3.20
    * - ramp_slow
      - 1
-     - 35
+     - 28
      - 11452
-     - 3.07
+     - 2.45
    * - rf_precharge
      - 1
-     - 1386
+     - 1193
      - 0
      - n/a
    * - rf_steady
      - 4
-     - 598
-     - 91002
-     - 6.57
+     - 472
+     - 80560
+     - 5.86
    * - startup
      - 1
-     - 2143
+     - 1735
      - 5616
-     - 381.63
+     - 308.98
    * - whole
      - 1
-     - 1146
+     - 880
      - 207120
-     - 5.53
+     - 4.25
 
 Fast and hot
 ------------
@@ -163,59 +173,64 @@ Fast and hot
      - Milliseconds a point
    * - clamp_iv
      - 20
-     - 17
+     - 12
      - 4245
-     - 4.06
+     - 2.92
    * - idle
      - 1
-     - 7
+     - 5
      - 2026
-     - 3.59
+     - 2.40
    * - latch_resolve
      - 1
-     - 8
+     - 7
      - 4032
-     - 2.03
+     - 1.73
    * - limiter_step
      - 3
-     - 120
+     - 93
      - 45664
-     - 2.63
+     - 2.05
    * - loop
      - 1
-     - 34
+     - 28
      - 5106
-     - 6.62
+     - 5.40
+   * - model
+     - 1
+     - 1082
+     - 0
+     - n/a
    * - pg_trim
      - 21
-     - 28
+     - 27
      - 7020
-     - 3.98
+     - 3.78
    * - ramp
      - 1
-     - 24
+     - 25
      - 7680
-     - 3.16
+     - 3.24
    * - ramp_slow
      - 1
-     - 1079
+     - 869
      - 33219
-     - 32.47
+     - 26.15
    * - rf_steady
      - 4
-     - 664
-     - 101334
-     - 6.55
+     - 559
+     - 95101
+     - 5.88
    * - startup
      - 1
-     - 1295
+     - 1007
      - 5616
-     - 230.66
+     - 179.29
    * - whole
      - 1
-     - 1139
+     - 894
      - 206688
-     - 5.51
+     - 4.33
 
 An rf_steady run is one search, four to twenty transients of 300 RF cycles at 40 points a
 cycle. pg_trim runs once for every mismatch sample (20 at each corner) and once more without

@@ -34,9 +34,10 @@ case and, where it has run, what it gave in the fresh-clone CI run of commit c72
      - Budgets per corner: clamp at most 0.25 uA at 0.95 V, housekeeping 450 nA, rectifier
        alone at least 40 % at the extreme corners.
      - rf_steady, idle (row housekeeping_corners) and clamp_iv at fast_hot in the fresh-clone
-       CI run of commit 6524a8d: PCE 56.4 % at -16 dBm into 100 kohm, idle 0.562 uA (over the
-       450 nA budget, open, with three attempts on its pending row), clamp at 0.95 V at most
-       0.245 uA over 20 samples (met).
+       CI run of commit 0f0d193: PCE 58.26 % at -16 dBm into 100 kohm (load power at the rest
+       rail over delivered power), idle 0.562 uA (over the 450 nA budget, open, with three
+       attempts recorded in doc/attempts), clamp at 0.95 V at most 0.245 uA over 20 samples
+       (met).
    * - R3
      - 200 RF cycles are 210 ns against a rail time constant of tens of microseconds, so a
        bench that only pre-charges the rail prints its own pre-charge.

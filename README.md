@@ -19,47 +19,49 @@ Every row of the specification and the project's own rows, as the last whole sig
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| PCE at -16 dBm delivered into 100 kohm | at least 35 | 55.352 | % | tt prf_dbm=-16 rload=100000 | schematic | met |
-| Rail at -19 dBm into 1 Mohm | at least 0.95 | 1.2043 | V | tt prf_dbm=-19 rload=1000000 | schematic | met |
-| Rail at -10 dBm into 1 Mohm (clamped) | at most 1.3 | 1.2202 | V | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
-| PCE at -16 dBm into 100 kohm, stretch | at least 45 | 55.352 | % | tt prf_dbm=-16 rload=100000 | schematic | met (stretch) |
-| Rail at -22 dBm into 1 Mohm, stretch | at least 0.8 | 1.2017 | V | tt prf_dbm=-22 rload=1000000 | schematic | met (stretch) |
-| Power-good rising threshold after trim, over corners and mismatch | at least 0.85, at most 0.95 | 0.929 | V | fast_hot sample 9 | schematic | met |
-| Power-good rising threshold before trim, mean and 3 sigma (reported) | no limit | 0.82896 | V | tt, 3sigma of 20 samples | schematic | measured (stretch) |
-| Power-good hysteresis | at least 50, at most 120 | 82 | mV | fast_hot | schematic | met |
-| Rail at the first rise of power-good during the ramp | at least 0.8 | 1.0452 | V | fast_hot | schematic | met |
-| Power-good high after the end of the ramp | at most 20 | 9.4408 | us | slow_cold | schematic | met |
-| Reference current 20 us after the ramp (started) | at least 10 | 20.201 | nA | slow_cold | schematic | met |
-| Rail current with no RF at 1.0 V: reference, comparator, limiter | at most 0.5 | 0.23928 | uA | tt | schematic | met |
-| Whole front end from an empty rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | tt | schematic | met |
-| Whole front end from a pre-charged rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | fast_hot | schematic | met |
-| Shunt limiter loop phase margin while clamping | at least 45 | 45.45 | deg | fast_hot | schematic | met |
-| Verilog-A model against transistors, rail at -16 dBm | at most 5 | none | % | none | none | not measured |
-| Delivered power against its target, -16 dBm into 100 kohm | at most 1 | 0.5237 | % | slow_cold prf_dbm=-16 rload=100000 | schematic | met |
-| Delivered power against its target, -19 dBm into 1 Mohm | at most 1 | 0.9443 | % | fast_hot prf_dbm=-19 rload=1000000 | schematic | met |
-| Delivered power against its target, -10 dBm into 1 Mohm | at most 1 | 0.0104 | % | tt prf_dbm=-10 rload=1000000 | schematic | met |
-| Rail error implied by the capacitor's residual current, -16 dBm into 100 kohm | at most 1 | 0.5095 | mV | slow_cold prf_dbm=-16 rload=100000 | schematic | met |
-| Rail error implied by the capacitor's residual current, -19 dBm into 1 Mohm | at most 1 | 0.6921 | mV | slow_cold prf_dbm=-19 rload=1000000 | schematic | met |
-| Rail error implied by the capacitor's residual current, -10 dBm into 1 Mohm | at most 1 | 0.5966 | mV | fast_hot prf_dbm=-10 rload=1000000 | schematic | met |
-| Available power that leaves the port into the L-match (10 dB return loss) | at least 90 | 99.577 | % | tt prf_dbm=-16 rload=100000 | schematic | met |
-| Available power delivered at the rectifier pins through the L-match | at least 90 | 64.457 | % | tt prf_dbm=-16 rload=100000 | schematic | missed |
-| Rail at -19 dBm into 1 Mohm, searched from pre-charges of 0.80 V and 1.10 V | at most 5 | 15.755 | mV | tt prf_dbm=-19 rload=1000000 | schematic | missed |
-| Highest rail during the cold start at -10 dBm available, while the reference starts | at most 1.3 | 2.391 | V | slow_cold | schematic | missed |
-| Highest rail while the pre-charged front end charges 100 pF at -16 dBm available | at most 1.3 | 1.1201 | V | slow_cold | schematic | met |
-| Core rail current at 0.95 V with the reference running (limiter and rectifier reverse) | at most 0.25 | 0.24496 | uA | fast_hot sample 17 | schematic | met |
-| Core rail current at 1.3 V with the reference running | at least 80 | 421 | uA | fast_hot sample 5 | schematic | met |
-| Rail where the clamp takes 1 uA at the trimmed code, at 0 and 70 C | at least 1.1, at most 1.285 | 1.2407 | V | tt sample 14 | schematic | met |
-| Highest rail while C_store charges from 1.0 V through the rectifier's output resistance at -10 dBm | at most 1.3 | 1.2777 | V | slow_cold cstore=1n | schematic | met |
-| Rail current with no RF at 1.0 V at the extreme corners | at most 0.45 | 0.56217 | uA | fast_hot | schematic | missed |
-| Trim code that the 27 C search picks, two codes inside either end over mismatch | at least 2, at most 13 | 11 |  | fast_hot sample 5 | schematic | met |
-| Lowest untrimmed threshold that the search brings to 0.90 V with code 13 or below | at most 0.75 | 0.74576 | V | tt | schematic | met |
-| Highest untrimmed threshold that the search brings to 0.90 V with code 2 or above | at least 1.08 | 1.1222 | V | tt | schematic | met |
-| Rail at the first rise of power-good, 10 ms ramp with holds | at least 0.8 | 0.8988 | V | fast_hot | schematic | met |
-| Power-good high after the end of the 10 ms ramp | at most 20 | 0 | us | tt | schematic | met |
-| Reference current 20 us after the 10 ms ramp | at least 10 | 20.201 | nA | slow_cold | schematic | met |
+| PCE at -16 dBm delivered into 100 kohm | at least 35 | 57.788 | % | slow_cold prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Rail at -19 dBm into 1 Mohm | at least 0.95 | 1.2036 | V | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Rail at -10 dBm into 1 Mohm (clamped) | at most 1.3 | 1.2207 | V | fast_hot prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
+| PCE at -16 dBm into 100 kohm, stretch | at least 45 | 57.845 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met (stretch) |
+| Rail at -22 dBm into 1 Mohm, stretch | at least 0.8 | 1.2021 | V | tt prf_dbm=-22 rload=1000000 | core extracted, bias and pgood schematic | met (stretch) |
+| Power-good rising threshold after trim, over corners and mismatch | at least 0.85, at most 0.95 | 0.929 | V | fast_hot sample 9 | core extracted, bias and pgood schematic | met |
+| Power-good rising threshold before trim, mean and 3 sigma (reported) | no limit | 0.82896 | V | tt, 3sigma of 20 samples | core extracted, bias and pgood schematic | measured (stretch) |
+| Power-good hysteresis | at least 50, at most 120 | 82 | mV | fast_hot | core extracted, bias and pgood schematic | met |
+| Rail at the first rise of power-good during the ramp | at least 0.8 | 1.0452 | V | fast_hot | core extracted, bias and pgood schematic | met |
+| Power-good high after the end of the ramp | at most 20 | 9.4408 | us | slow_cold | core extracted, bias and pgood schematic | met |
+| Reference current 20 us after the ramp (started) | at least 10 | 20.201 | nA | slow_cold | core extracted, bias and pgood schematic | met |
+| Rail current with no RF at 1.0 V: reference, comparator, limiter | at most 0.5 | 0.23928 | uA | tt | core extracted, bias and pgood schematic | met |
+| Whole front end from an empty rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | tt | core extracted, bias and pgood schematic | met |
+| Whole front end from a pre-charged rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | fast_hot | core extracted, bias and pgood schematic | met |
+| Shunt limiter loop phase margin while clamping | at least 45 | 45.45 | deg | fast_hot | core extracted, bias and pgood schematic | met |
+| Verilog-A model against transistors, rail at -16 dBm | at most 5 | 0.385 | % | fast_hot | core extracted, bias and pgood schematic | met |
+| Delivered power against its target, -16 dBm into 100 kohm | at most 1 | 0.3853 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Delivered power against its target, -19 dBm into 1 Mohm | at most 1 | 0.9475 | % | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Delivered power against its target, -10 dBm into 1 Mohm | at most 1 | 0.0227 | % | tt prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Rail error implied by the capacitor's residual current, -16 dBm into 100 kohm | at most 1 | 0.4052 | mV | fast_hot prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Rail error implied by the capacitor's residual current, -19 dBm into 1 Mohm | at most 1 | 0.8933 | mV | slow_cold prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Rail error implied by the capacitor's residual current, -10 dBm into 1 Mohm | at most 1 | 0.7504 | mV | slow_cold prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Available power that leaves the port into the L-match (10 dB return loss) | at least 90 | 99.577 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Available power delivered at the rectifier pins through the L-match | at least 90 | 64.457 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | missed |
+| Rail at -19 dBm into 1 Mohm, searched from pre-charges of 0.80 V and 1.10 V | at most 5 | 1.602 | mV | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Highest rail during the cold start at -10 dBm available, while the reference starts | at most 1.3 | 2.391 | V | slow_cold | core extracted, bias and pgood schematic | missed |
+| Highest rail while the pre-charged front end charges 100 pF at -16 dBm available | at most 1.3 | 1.1201 | V | slow_cold | core extracted, bias and pgood schematic | met |
+| Core rail current at 0.95 V with the reference running (limiter and rectifier reverse) | at most 0.25 | 0.24496 | uA | fast_hot sample 17 | core extracted, bias and pgood schematic | met |
+| Core rail current at 1.3 V with the reference running | at least 80 | 421 | uA | fast_hot sample 5 | core extracted, bias and pgood schematic | met |
+| Rail where the clamp takes 1 uA at the trimmed code, at 0 and 70 C | at least 1.1, at most 1.285 | 1.2407 | V | tt sample 14 | core extracted, bias and pgood schematic | met |
+| Highest rail while C_store charges from 1.0 V through the rectifier's output resistance at -10 dBm | at most 1.3 | 1.2777 | V | slow_cold cstore=1n | core extracted, bias and pgood schematic | met |
+| Rail current with no RF at 1.0 V at the extreme corners | at most 0.45 | 0.56217 | uA | fast_hot | core extracted, bias and pgood schematic | missed |
+| Trim code that the 27 C search picks, two codes inside either end over mismatch | at least 2, at most 13 | 11 |  | fast_hot sample 5 | core extracted, bias and pgood schematic | met |
+| Lowest untrimmed threshold that the search brings to 0.90 V with code 13 or below | at most 0.75 | 0.74576 | V | tt | core extracted, bias and pgood schematic | met |
+| Highest untrimmed threshold that the search brings to 0.90 V with code 2 or above | at least 1.08 | 1.1222 | V | tt | core extracted, bias and pgood schematic | met |
+| Rail at the first rise of power-good, 10 ms ramp with holds | at least 0.8 | 0.8988 | V | fast_hot | core extracted, bias and pgood schematic | met |
+| Power-good high after the end of the 10 ms ramp | at most 20 | 0 | us | tt | core extracted, bias and pgood schematic | met |
+| Reference current 20 us after the 10 ms ramp | at least 10 | 20.201 | nA | slow_cold | core extracted, bias and pgood schematic | met |
 | A stage with no RF from 10 mV to 100 mV of imbalance | at most 1 | 0.21017 | us | fast_hot | none | met |
+| PCE of the Verilog-A model fitted at the corner, -16 dBm delivered into 100 kohm | at least 35 | 57.489 | % | tt | core extracted, bias and pgood schematic | met |
+| Input resistance of the model against the transistors', -16 dBm delivered into 30 kohm | at most 10 | 3.6922 | % | fast_hot | core extracted, bias and pgood schematic | met |
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit 6524a8d, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml on 8 cores, 6310 s for the whole of CI).
+Figures from the sign-off run of .ci/run on a fresh clone of commit 0f0d193, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml on 8 cores, 5419 s for the whole of CI).
 
 <!-- results end -->
 
