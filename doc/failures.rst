@@ -432,3 +432,14 @@ rectifier between 0.5 and 1.1 V is close to a current source, so its open-circui
 and output resistance are poorly set apart (11.96 V and 1.9 Mohm at 10 uW at slow_cold):
 the model holds the current over the rails it was fitted on, not an open-circuit voltage to
 quote.
+
+make on a fresh clone without the drawn core
+--------------------------------------------
+
+Since the core is simulated from its extraction, ``make`` on a fresh clone built only the
+netlists and then stopped in signoff sim with "there is no file
+build/extracted/core_sim.spice" (seen in a by-hand signoff sim of the model bench in a
+folder with no extraction), and where it ran it printed signoff's judgement of rows set at
+other conditions. ``make`` now builds the netlists, the drawn core and the model first and
+prints only its run's own figures (by-hand ``make`` of commit 0f0d193: PCE 57.845 % and a
+1.2031 V rail at tt, -16 dBm into 100 kohm).
