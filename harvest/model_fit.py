@@ -1,12 +1,3 @@
-"""Fit of the behavioural model (model/harvester.va) to block runs, and its .model card.
-
-The rectifier's rail current with the rail held by a source is I = (V_oc - V) / R_out, with
-V_oc = voc_ref (P / p_ref)^voc_exp and R_out = rout_ref (P / p_ref)^rout_exp, P the delivered
-power. Its input is R_in = rin_ref (P / p_ref)^rin_p (V / v_ref)^rin_v, and C_in likewise.
-The limiter above its knee is I = ilim_ref exp((V - v_knee) / v_slope), with ilim_ref fixed
-at 1 uA so that v_knee is the rail where the clamp takes 1 uA. Housekeeping is the idle
-current at 1.0 V.
-"""
 import csv
 import math
 from pathlib import Path
@@ -71,7 +62,7 @@ def fit_rectifier(p_w, vrail_v, irail_a):
     if np.ptp(np.log(p)) < 0.1 or np.ptp(v) <= 0:
         raise FitError("the points must span both power and rail voltage")
     x = np.log(p / P_REF)
-    # a start from straight lines at each end of the power range
+    # start from the best linear fit over a grid of the two exponents
     start = _rectifier_start(x, v, i)
     scale = np.median(i)
 
@@ -90,8 +81,9 @@ def fit_rectifier(p_w, vrail_v, irail_a):
 def _rectifier_start(x, v, i):
     """A start for the rectifier fit, with no grouping of the points by power.
 
-    Written as I = a0 x^alpha - b0 x^beta V, the current is linear in a0 and b0 for given
-    exponents, so a grid over the two exponents with a linear fit at each gives the start.
+    Written as I = a0 (P / p_ref)^alpha - b0 (P / p_ref)^beta V, with x = ln(P / p_ref), the
+    current is linear in a0 and b0 for given exponents. A least-squares fit at each point of a
+    grid over alpha and beta keeps the best pair with a0 and b0 positive.
     """
     best = None
     for alpha in np.arange(-1.0, 2.0001, 0.05):
