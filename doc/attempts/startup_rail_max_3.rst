@@ -12,8 +12,8 @@ schematic fed 5 uA at ff and 70 C.
 
 Result: the tt start was held at 0.866 V, with PG at 10.4 us and the rail still at 0.866 V
 3 us later; fed 5 uA at ff and 70 C the rail stopped at 0.47 V and the reference did not
-start within 40 us. Withdrawn in commit 95ef2a8 (doc/failures.rst, Capacitive divider on
-the clamp gate).
+start within 40 us. Withdrawn in commit 95ef2a8 (Design failures, "Capacitive divider on
+the clamp gate").
 
 Why it fails: a divider sets the gate at one share of the rail whatever the current. A share
 that keeps 1.3 V at ss and 0 C with 100 uA holds 15 uA below 0.6 V at ff and 70 C, so no CG
