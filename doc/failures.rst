@@ -44,11 +44,12 @@ Amplitude step rings at -22 dBm
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The -22 dBm stretch row printed no figure at tt and slow_cold (fresh-clone CI runs of commits
-c72b4cf and d91355e, schematic). With the rail clamped near 1.19 V, delivered power grew about
-as the fourth power of the source, so the square-law amplitude step rang, and a run at half the
-target power had bounded the bracket. Since commit d53d3e3 the amplitude follows the power law
-measured between the last two runs, and only runs near the target power bound the bracket. The
-fresh-clone CI run of commit 0f0d193 gave at least 1.2021 V at every corner (extracted core).
+c72b4cf and d91355e, schematic). With the rail clamped near 1.19 V (tt, runs before commit
+c4490e4), delivered power grew about as the fourth power of the source, so the square-law
+amplitude step rang, and a run at half the target power had bounded the bracket. Since commit
+d53d3e3 the amplitude follows the power law measured between the last two runs, and only runs
+near the target power bound the bracket. The fresh-clone CI run of commit 0f0d193 gave at least
+1.2021 V at every corner (extracted core).
 
 Bracket inside the simulator's noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -392,11 +393,12 @@ Magic's extraction).
 L-match solved on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The match was solved on the schematic's pins (7.68 kohm in parallel with 0.123 pF at tt and -16
-dBm). The extraction adds 66 fF across the pins, and the match then passed 49.7 % of the
-available power out of the port and 27.6 % to the pins (rf_steady at tt, Magic's extraction,
-commit 0fd9b7e). The match is now solved on the extracted core (commit 3337898), and the
-fresh-clone CI run of commit 0f0d193 gave 99.577 % and 64.457 % (match_delivered_share).
+The match was solved on the schematic's pins, 7.68 kohm in parallel with 0.123 pF (rf_steady at
+tt, -16 dBm, schematic, commit dcd04dc). The extraction adds 66 fF across the pins, and the
+match then passed 49.7 % of the available power out of the port and 27.6 % to the pins
+(rf_steady at tt, Magic's extraction, commit 0fd9b7e). The match is now solved on the extracted
+core (commit 3337898), and the fresh-clone CI run of commit 0f0d193 gave 99.577 % and 64.457 %
+(match_delivered_share).
 
 Model fit started from the powers grouped by their median
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
