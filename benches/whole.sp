@@ -4,20 +4,8 @@ whole front end from a pre-charged rail at -16 dBm available
 .param asrc=0.1002
 .include benches/rf_port.spice
 
-* trim straps for the code, mid-scale when the deck runs alone
 .param code=8
-.param bit0={code - 2 * floor(code / 2)}
-.param bit1={floor(code / 2) - 2 * floor(code / 4)}
-.param bit2={floor(code / 4) - 2 * floor(code / 8)}
-.param bit3={floor(code / 8)}
-rtrim0h trim0 vrail {1 + 1e12 * (1 - bit0)}
-rtrim0l trim0 0 {1 + 1e12 * bit0}
-rtrim1h trim1 vrail {1 + 1e12 * (1 - bit1)}
-rtrim1l trim1 0 {1 + 1e12 * bit1}
-rtrim2h trim2 vrail {1 + 1e12 * (1 - bit2)}
-rtrim2l trim2 0 {1 + 1e12 * bit2}
-rtrim3h trim3 vrail {1 + 1e12 * (1 - bit3)}
-rtrim3l trim3 0 {1 + 1e12 * bit3}
+.include benches/trim_straps.spice
 xh rfp rfn vrail pg trim0 trim1 trim2 trim3 0 harvester
 cpg pg 0 10f
 cstore vrail 0 100p

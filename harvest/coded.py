@@ -1,12 +1,10 @@
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 from harvest import ngspice, pg_trim, waveform
 
-CODE_LINE = re.compile(r"^\.param\s+code\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def search_code(folder):
@@ -17,24 +15,34 @@ def search_code(folder):
     return pg_trim.choose_code(thresholds)
 
 
-def with_code(text, code):
-    """A plain deck with its `.param code` line set and the corner's header included."""
-    if len(CODE_LINE.findall(text)) != 1:
-        raise ngspice.SimulationError("the deck must hold exactly one '.param code=N' line")
-    title, _, body = text.partition("\n")
-    body = CODE_LINE.sub(f".param code={code}", body)
-    return "\n".join([title] + ngspice.header_lines() + [body])
+def with_code(text, code, values=None):
+    """A plain deck with its `.param code` line and any others set, and the corner's header
+    included."""
+    return ngspice.fill(text, {"code": code, **(values or {})})
+
+
+def assignment(text):
+    name, _, value = text.partition("=")
+    if not name.isidentifier() or not value:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=VALUE")
+    try:
+        return name, float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{value!r} is not a number") from None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
+    parser.add_argument("--set", type=assignment, action="append", default=[],
+                        help="NAME=VALUE for one of the deck's .param lines")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/coded"))
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
         code = search_code(folder)
-        log = ngspice.run(with_code(Path(args.deck).read_text(), code), folder, Path(args.deck).stem)
+        text = with_code(Path(args.deck).read_text(), code, dict(args.set))
+        log = ngspice.run(text, folder, Path(args.deck).stem)
     except (ngspice.SimulationError, waveform.MeasureError, OSError) as exc:
         print(f"# {Path(args.deck).stem} failed: {exc}", file=sys.stderr)
         return 1

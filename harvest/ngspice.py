@@ -151,3 +151,30 @@ def read_wrdata(path, columns, monotonic=True):
     if monotonic and np.any(np.diff(scale) < 0):
         raise SimulationError(f"{path}: the scale is not monotonic")
     return scale, data[:, 1::2].T
+
+
+def fill(text, values, header=True):
+    """A deck with each named `.param NAME=...` line set to its value, and the corner's
+    header and netlist included under the title line.
+
+    Every name must stand on exactly one .param line of its own, so a deck that lost a
+    parameter fails instead of running at its default.
+    """
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.IGNORECASE | re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise SimulationError(f"the deck must hold exactly one '.param {name}=' line")
+        number = f"{value:.12g}" if isinstance(value, float) else str(value)
+        text = pattern.sub(lambda _: f".param {name}={number}", text)
+    if not header:
+        return text
+    title, _, body = text.partition("\n")
+    return "\n".join([title] + header_lines() + [body])
+
+
+def set_method(text, method):
+    """The deck with its one `.options method=...` line set to method (gear or trap)."""
+    pattern = re.compile(r"^\.options\s+method=\w+", re.IGNORECASE | re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise SimulationError("the deck must hold exactly one '.options method=' line")
+    return pattern.sub(f".options method={method}", text)

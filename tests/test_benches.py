@@ -307,11 +307,29 @@ def test_coded_deck_sets_its_code(monkeypatch, tmp_path):
         coded.with_code("title\n.param code=8\n.param code=9\n", 3)
 
 
-def test_whole_and_startup_decks_carry_a_code_line():
-    from harvest import coded
+def test_decks_carry_the_parameters_that_their_benches_set():
     root = Path(__file__).resolve().parent.parent
     for name in ("whole.sp", "startup.sp"):
-        assert len(coded.CODE_LINE.findall((root / "benches" / name).read_text())) == 1
+        text = ngspice.fill((root / "benches" / name).read_text(), {"code": 3}, header=False)
+        assert ".param code=3" in text
+    text = ngspice.fill((root / "benches" / "startup.sp").read_text(), {"hold_us": 0.0}, header=False)
+    assert ".param hold_us=0" in text
+    values = {"asrc": 0.1, "precharge": 1.19, "load_ohm": 1e5, "code": 8, "points": 40,
+              "cycles": 200, "measured": 50}
+    text = ngspice.fill((root / "benches" / "rf_steady.sp").read_text(), values, header=False)
+    assert ".param precharge=1.19" in text and ".param load_ohm=100000" in text
+    assert "trap" in ngspice.set_method(text, "trap")
+
+
+def test_fill_sets_each_parameter_once():
+    text = ngspice.fill("title\n.param a=1\n.param b=2\n", {"a": 0.5, "b": 7}, header=False)
+    assert text == "title\n.param a=0.5\n.param b=7\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.fill("title\n.param a=1\n", {"b": 1}, header=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.fill("title\n.param a=1\n.param a=2\n", {"a": 1}, header=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.set_method("title\n.options reltol=1e-4\n", "trap")
 
 
 # EXTRACTED CORE NAMES
