@@ -8,11 +8,17 @@ from harvest import coded, ngspice, steady, waveform
 
 FREQUENCY = 953e6
 PERIOD = 1.0 / FREQUENCY
-CYCLES = 300
-MEASURED = 200
+# Chosen by the convergence run recorded in doc/failures.rst: gear damps the L-match and read
+# the pins 3 % low at 40 points a cycle, where trap came within 0.13 % of trap at 160 points.
+CYCLES = 200
+MEASURED = 50
 POINTS_PER_CYCLE = 40
+METHOD = "trap"
+SETTINGS = (CYCLES, MEASURED, POINTS_PER_CYCLE, METHOD)
+DATA = "rf_steady.dat"
 STORE_F = 1e-9
 MID_CODE = 8
+KNEE_START_V = 1.19
 PORT_OHM = 50.0
 
 
@@ -25,39 +31,27 @@ def trim_nets(code):
     return ["vrail" if (code >> bit) & 1 else "0" for bit in range(4)]
 
 
-def deck(amplitude, precharge, rload, code=MID_CODE, data="steady.dat", port="benches/rf_port.spice"):
-    root = ngspice.project_root()
-    stop = CYCLES * PERIOD
-    start = (CYCLES - MEASURED) * PERIOD
-    step = PERIOD / POINTS_PER_CYCLE
-    lines = ["rf_steady one run"]
-    lines += ngspice.header_lines()
-    lines += [
-        f".include {root}/netlist/harvester.spice",
-        f".param asrc={amplitude:.9g}",
-        f".include {root}/{port}",
-        "",
-        f"xh rfp rfn vrail pg {' '.join(trim_nets(code))} 0 harvester",
-        "cpg pg 0 10f",
-        f"rload vrail 0 {rload:.6g}",
-        "vstore vrail store 0",
-        f"cstore store 0 {STORE_F:.6g}",
-        "",
-        "* pre-charge: rail, its capacitor and the inner stage outputs",
-        f".ic v(vrail)={precharge:.6g} v(store)={precharge:.6g}"
-        f" v(xh.xcore.xrect.v1)={precharge / 3:.6g} v(xh.xcore.xrect.v2)={2 * precharge / 3:.6g}",
-        ".options method=gear reltol=1e-4",
-        ".save v(rfp) v(rfn) i(vsense_p) i(vsense_n) v(vrail) i(vstore)"
-        " v(port_p) v(port_n) i(vfeed_p) i(vfeed_n)",
-        f".tran {step:.9g} {stop:.12g} {start:.12g} {step:.9g}",
-        ".control",
-        "run",
-        f"wrdata {data} v(rfp) i(vsense_p) v(rfn) i(vsense_n) v(vrail) i(vstore)"
-        " v(port_p) i(vfeed_p) v(port_n) i(vfeed_n)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def deck(amplitude, precharge, rload, code=MID_CODE, settings=None, port="benches/rf_port.spice"):
+    """benches/rf_steady.sp at a source level, pre-charge, load and trim code."""
+    cycles, measured, points, method = settings or SETTINGS
+    text = (ngspice.project_root() / "benches/rf_steady.sp").read_text()
+    if port != "benches/rf_port.spice":
+        text = text.replace(".include benches/rf_port.spice", f".include {port}")
+    values = {"asrc": amplitude, "precharge": precharge, "load_ohm": rload, "code": code,
+              "points": points, "cycles": cycles, "measured": measured}
+    return ngspice.set_method(ngspice.fill(text, values), method)
+
+
+def run_point(folder, name, amplitude, precharge, rload, code=MID_CODE, settings=None,
+              port="benches/rf_port.spice"):
+    """One run of the deck, its waveforms written to NAME.dat; returns that path."""
+    text = deck(amplitude, precharge, rload, code, settings, port)
+    if text.count(f"wrdata {DATA} ") != 1:
+        raise ngspice.SimulationError(f"benches/rf_steady.sp must write {DATA} exactly once")
+    path = Path(folder) / f"{name}.dat"
+    path.unlink(missing_ok=True)
+    ngspice.run(text.replace(f"wrdata {DATA} ", f"wrdata {name}.dat "), folder, name)
+    return path
 
 
 def available_w(amplitude):
@@ -65,25 +59,32 @@ def available_w(amplitude):
     return amplitude ** 2 / (8.0 * PORT_OHM)
 
 
-def port_power(path):
+def port_power(path, measured=None):
     """Mean power leaving the port into the L-match over the measured window."""
     time, columns = ngspice.read_wrdata(path, 10)
     vp, ip, vn, inn = columns[6:10]
-    stop = time[-1]
-    start = max(stop - MEASURED * PERIOD, time[0])
+    start, stop = last_cycles(time, measured)
     return waveform.window_mean(time, vp * ip + vn * inn, start, stop)
 
 
-def measure(path, rload):
+def last_cycles(time, measured=None):
+    """Whole cycles back from the run's own last point."""
+    measured = MEASURED if measured is None else measured
+    stop = time[-1]
+    return max(stop - measured * PERIOD, time[0]), stop
+
+
+def measure(path, rload, settings=None):
     """Delivered power, capacitor and load currents, load power and rail over the window."""
+    cycles, measured, _, _ = settings or SETTINGS
     time, columns = ngspice.read_wrdata(path, 10)
     vp, ip, vn, inn, vrail, istore = columns[:6]
-    start, stop = waveform.cycles_window(PERIOD, CYCLES, MEASURED)
+    _, stop = waveform.cycles_window(PERIOD, cycles, measured)
     if abs(time[-1] - stop) > 1e-3 * PERIOD:
         raise waveform.MeasureError(f"the run ended at {time[-1]:g} s, not at {stop:g} s")
-    # whole cycles back from the run's own last point
-    stop = time[-1]
-    start = max(stop - MEASURED * PERIOD, time[0])
+    start, stop = last_cycles(time, measured)
+    if time[0] > start + 1e-3 * PERIOD:
+        raise waveform.MeasureError(f"the run kept no data before {time[0]:g} s, inside the window")
     delivered = waveform.window_mean(time, vp * ip + vn * inn, start, stop)
     cap_current = waveform.window_mean(time, istore, start, stop)
     load_power = waveform.window_mean(time, vrail ** 2, start, stop) / rload
@@ -93,10 +94,13 @@ def measure(path, rload):
 
 def starting_point(prf_dbm, rload):
     """A first guess: the match delivers about 64 % of the available power, and 60 % of the
-    delivered power reaches the load unless the limiter holds the rail near 1.22 V."""
+    delivered power reaches the load unless the limiter holds the rail.
+
+    The pre-charge starts below the knee, because a run pre-charged above it starts with the
+    clamp gate of its pre-charge and sinks a hundred microamps while its rail falls."""
     target = dbm_to_w(prf_dbm)
     amplitude = 1.25 * math.sqrt(400.0 * target)
-    rail = min(1.22, math.sqrt(0.6 * target * rload))
+    rail = min(KNEE_START_V, math.sqrt(0.6 * target * rload))
     return amplitude, rail
 
 
@@ -146,7 +150,6 @@ def main(argv=None):
     print(f"vrail_v = {point.rest_v:.5f}")
     print(f"pdel_uw = {1e6 * point.delivered_w:.4f}")
     print(f"pdel_error_pct = {100 * abs(point.power_error(target)):.4f}")
-    print(f"icap_error_pct = {100 * abs(point.current_error()):.4f}")
     print(f"vrail_error_mv = {1e3 * abs(point.rail_error_v):.4f}")
     print(f"delivered_share_pct = {100 * point.delivered_w / available:.3f}")
     print(f"port_share_pct = {100 * leaving / available:.3f}")
@@ -165,8 +168,7 @@ def settle(folder, prf_dbm, rload, precharge=None, code=MID_CODE, port="benches/
 
     def simulate(amplitude, precharge):
         name = f"run{len(runs) + 1}"
-        ngspice.run(deck(amplitude, precharge, rload, code, data=f"{name}.dat", port=port), folder, name)
-        values = measure(Path(folder) / f"{name}.dat", rload)
+        values = measure(run_point(folder, name, amplitude, precharge, rload, code, port=port), rload)
         point = steady.Point(amplitude, precharge, *values)
         point.data = f"{name}.dat"
         runs.append(point)

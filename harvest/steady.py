@@ -28,7 +28,7 @@ class Point:
 
 def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolerance_v=1e-3,
            iterations=20, rail_range=(0.05, 1.6), step_v=0.15, power_window=0.05,
-           exponent_range=(1.0, 8.0), probe_v=0.005):
+           exponent_range=(1.0, 8.0), probe_v=0.01):
     """Find the source amplitude and pre-charge at which `target_w` is delivered and the
     rail is at rest.
 
@@ -88,19 +88,31 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
 
 
 def conductance(point, others, span_v=0.02):
-    """Rail conductance at the point's pre-charge, from the nearest other pre-charge, or None.
+    """Rail conductance at the point's pre-charge for its rail error, or None.
 
-    The slope is the capacitor current against the pre-charge, never against the window's
-    mean rail. A run pre-charged above the knee starts with the clamp's gate set by the
-    pre-charge, and that gate decays slowly: the rail falls tens of millivolts below the knee
-    within the window while the clamp still sinks a hundred microamps. Paired by its fallen
-    rail with a run still charging just below the knee, it reads a conductance tens of times
-    too high and lets a charging run pass as settled. By pre-charge the pair lies as far
-    apart as the states that made the currents.
-
-    The other run must lie within span_v, because a chord across a clamp's exponential
-    reads the conductance too high below and too low above.
+    The chord runs to the nearest run below the point's pre-charge whose capacitor still
+    charges, within span_v. Near the knee the capacitor current is concave in the
+    pre-charge, because the clamp current grows exponentially, so this chord is the shallowest
+    that the runs give and never understates the distance to the rest: a chord into the clamp
+    read 0.045 mV where the rest lay some millivolts away. The slope is taken against the
+    pre-charge, never the window's mean rail, because a run pre-charged above the knee keeps
+    the clamp gate of its pre-charge while its rail falls.
     """
+    best = None
+    for other in others:
+        gap = point.precharge - other.precharge
+        if other is point or gap < 1e-5 or gap > span_v or other.cap_current_a <= 0:
+            continue
+        if best is None or gap < point.precharge - best.precharge:
+            best = other
+    if best is None:
+        return None
+    slope = -(point.cap_current_a - best.cap_current_a) / (point.precharge - best.precharge)
+    return slope if slope > 0 else None
+
+
+def nearest_slope(point, others, span_v=0.02):
+    """Rail conductance from the nearest other pre-charge within span_v, for the next step."""
     best = None
     for other in others:
         gap = abs(other.precharge - point.precharge)
@@ -115,18 +127,20 @@ def conductance(point, others, span_v=0.02):
 
 
 def _settled(near, target_w, tolerance, rail_tolerance_v):
-    """The near point with the smallest implied rail error that meets both tests, or None."""
+    """The near point with the smallest rail error bound that meets both tests, or None."""
     found = None
     for point in near:
+        bounds = []
         g = conductance(point, near)
         if g is not None:
-            point.rail_error_v = point.cap_current_a / g
-            point.rest_v = point.precharge + point.rail_error_v
-        else:
-            bracket = _bracket_bound(point, near)
-            if bracket is None:
-                continue
-            point.rail_error_v, point.rest_v = bracket
+            error = point.cap_current_a / g
+            bounds.append((abs(error), error, point.precharge + error))
+        bracket = _bracket_bound(point, near)
+        if bracket is not None:
+            bounds.append((bracket[0], bracket[0], bracket[1]))
+        if not bounds:
+            continue
+        _, point.rail_error_v, point.rest_v = min(bounds, key=lambda bound: bound[0])
         if abs(point.power_error(target_w)) > tolerance:
             continue
         if abs(point.rail_error_v) > rail_tolerance_v:
@@ -170,7 +184,12 @@ def _power_law(history, exponent, exponent_range):
 
 
 def _bracket(near, history):
-    """A pre-charge inside the sign change of the capacitor current, or None."""
+    """A pre-charge inside the sign change of the capacitor current, or None.
+
+    The current is concave there, so the rest lies above the chord's root and below the root
+    of the shallow chord from the charging side. The two can lie orders of magnitude apart
+    against the clamp, so the guess is their geometric mean, measured from the charging end.
+    """
     charging = [p for p in near if p.cap_current_a > 0]
     discharging = [p for p in near if p.cap_current_a < 0]
     if not (charging and discharging):
@@ -181,12 +200,18 @@ def _bracket(near, history):
         return None
     width = above.precharge - below.precharge
     f_below, f_above = below.cap_current_a, above.cap_current_a
-    guess = below.precharge + width * f_below / (f_below - f_above)
-    # an end kept for two runs in a row means regula falsi is creeping from the other side,
-    # as it does against the clamp's exponential, so bisect instead
-    recent = history[-2:]
-    if below not in recent or above not in recent:
-        return below.precharge + 0.5 * width
+    secant = below.precharge + width * f_below / (f_below - f_above)
+    g = conductance(below, near)
+    if g is not None:
+        shallow = min(below.precharge + f_below / g, above.precharge)
+        guess = below.precharge + math.sqrt((secant - below.precharge) * (shallow - below.precharge))
+    else:
+        # an end kept for two runs in a row means regula falsi is creeping from the other
+        # side, as it does against the clamp's exponential, so bisect instead
+        recent = history[-2:]
+        if below not in recent or above not in recent:
+            return below.precharge + 0.5 * width
+        guess = secant
     margin = 0.1 * width
     return min(max(guess, below.precharge + margin), above.precharge - margin)
 
@@ -213,15 +238,20 @@ def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high
         # while the amplitude moves, which also gives the power law
         return point.precharge
     usable = near if point in near else [point]
-    g = conductance(point, usable)
+    g = nearest_slope(point, usable)
     if g is not None:
         step = point.cap_current_a / g
     else:
-        # no slope near the target yet: the load's own conductance twice over, and never
-        # less than a probe step, so that the next run gives a slope
+        # no slope near the target yet: the load's own conductance twice over, never less
+        # than a probe step, so that the next run gives a slope, and never more upwards,
+        # because a run deep in the clamp gives the bracket a far end that it creeps from
         step = point.current_error() * point.precharge / 2
-        if abs(step) < probe_v:
+        if abs(step) < probe_v or step > 0:
             step = math.copysign(probe_v, point.cap_current_a)
+    if step <= 0 and not any(p.cap_current_a > 0 for p in usable):
+        # a chord between discharging runs understates the distance to the rest, so the
+        # step aims past the rest to land a run on its charging side
+        step -= max(0.25 * abs(step), 5e-4)
     step = max(-step_v, min(step_v, step))
     rail = min(max(point.precharge + step, low), high)
     if abs(rail - point.precharge) < 1e-9:

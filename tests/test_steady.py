@@ -188,7 +188,7 @@ def test_loose_point_does_not_pin_the_precharge():
     near = [Point(0.0814, rail, 6.31e-6, 200e-9, 1.19e-6, 0.0, rail) for _ in range(3)]
     history = [loose] + near
     nxt = _next_rail(history, near, target, 0.05, 0.15, 0.005, 0.05, 1.6)
-    assert abs(nxt - rail) >= 0.005
+    assert abs(nxt - rail) >= 0.005 - 1e-9
     assert nxt > rail
 
 
@@ -276,3 +276,29 @@ def test_clamped_pce_counts_no_capacitor_power():
     point, _ = search(simulate, 100e-6, amplitude=0.25, precharge=1.2)
     rest = settled_rail(simulate, point.amplitude)
     assert efficiency_pct(point) == pytest.approx(100 * rest ** 2 / 1e6 / point.delivered_w, rel=2e-3)
+
+
+def test_chord_into_the_clamp_bounds_nothing():
+    # three runs of the search at tt, -16 dBm into 100 kohm (signoff sim rf_steady at tt,
+    # commit 83b76c6): the chord into the clamp read 0.045 mV for the run at the knee, while
+    # the chord from the charging run below puts its rest millivolts higher
+    below = Point(0.12431, 1.18625, 24.93e-6, 2731.9e-9, 11867.7e-9, 1.408e-6, 1.1868)
+    knee = Point(0.12461, 1.20312, 25.02e-6, 520e-9, 12031e-9, 1.448e-6, 1.2031)
+    clamped = Point(0.1253, 1.2200, 25.53e-6, -192743e-9, 11733e-9, 1.377e-6, 1.1733)
+    for near in ([below, knee, clamped], [clamped, knee, below]):
+        g = conductance(knee, near)
+        assert g == pytest.approx((2731.9e-9 - 520e-9) / (1.20312 - 1.18625), rel=1e-9)
+        assert _settled(near, 25e-6, 0.01, 1e-3) is None
+        assert knee.rail_error_v > 3e-3
+
+
+def test_discharging_run_bounds_by_the_charging_side():
+    # a run just above the rest takes its chord from the charging run below, never from a
+    # run deeper in the clamp, in either order
+    charging = Point(0.2410, 1.2061, 100e-6, 38480e-9, 1214e-9, 1.47e-6, 1.2143)
+    above = Point(0.2410, 1.2102, 100e-6, -400e-9, 1212e-9, 1.47e-6, 1.2100)
+    deep = Point(0.2410, 1.2131, 100e-6, -27201e-9, 1207e-9, 1.46e-6, 1.2068)
+    for near in ([charging, above, deep], [deep, above, charging]):
+        g = conductance(above, near)
+        assert g == pytest.approx((38480e-9 + 400e-9) / (1.2102 - 1.2061), rel=1e-9)
+    assert conductance(charging, [above, deep]) is None
