@@ -39,13 +39,29 @@ let failed = 0
 
 * CODE SEARCH AT 27 C
 * PG's rising threshold grows with the code, so the code is built bit by bit as the highest
-* one that rises at or below 0.90 V, and then set against its neighbour.
+* one that rises at or below 0.90 V, and then set against its neighbour. The code above it was
+* swept already, so the neighbour's pass (weight 0) sweeps only code 0, where no code rose low
+* enough. The last pass (weight -1) straps the chosen code for the rail sweeps.
 option temp=27
 let code = 0
 let rise_low = 0
 let rise_high = 10
-foreach weight 8 4 2 1
+let sweep = 1
+foreach weight 8 4 2 1 0 -1
   let trying = code + $weight
+  let sweep = 1
+  if $weight eq 0
+    let trying = 0
+    let sweep = rise_low eq 0
+  end
+  if $weight lt 0
+    if abs(rise_high - 0.9) < abs(rise_low - 0.9)
+      let code = code + 1
+    end
+    echo "# searched: code $&code, rises $&rise_low V and $&rise_high V about 0.90 V"
+    let trying = code
+    let sweep = 0
+  end
   foreach bit 0 1 2 3
     let bit_value = floor(trying / 2^$bit) - 2 * floor(trying / 2^($bit + 1))
     let strap = 1 + (1e12 - 1) * (1 - bit_value)
@@ -53,62 +69,29 @@ foreach weight 8 4 2 1
     let strap = 1 + (1e12 - 1) * bit_value
     alter rtrim{$bit}l = $&strap
   end
-  dc vsupply 0.55 1.25 0.001
-  let pg_mid = v(pg) - 0.5 * v(vrail)
-  let vrise = -1
-  meas dc vrise find v(vrail) when pg_mid=0 rise=1
-  if vrise < 0
-    let failed = 1
+  if sweep
+    dc vsupply 0.55 1.25 0.001
+    let pg_mid = v(pg) - 0.5 * v(vrail)
+    let vrise = -1
+    meas dc vrise find v(vrail) when pg_mid=0 rise=1
+    if vrise < 0
+      let failed = 1
+    end
+    if $weight eq 0
+      let rise_low = vrise
+    else
+      if vrise le 0.9
+        let code = trying
+        let rise_low = vrise
+      else
+        let rise_high = vrise
+      end
+    end
+    destroy all
   end
-  if vrise le 0.9
-    let code = trying
-    let rise_low = vrise
-  else
-    let rise_high = vrise
-  end
-  destroy all
 end
-
-* the neighbour not yet swept: code 0 if no code rose low enough, else the code above
-let other = code + 1
-if rise_low eq 0
-  let other = 0
-end
-if other le 15
-  foreach bit 0 1 2 3
-    let bit_value = floor(other / 2^$bit) - 2 * floor(other / 2^($bit + 1))
-    let strap = 1 + (1e12 - 1) * (1 - bit_value)
-    alter rtrim{$bit}h = $&strap
-    let strap = 1 + (1e12 - 1) * bit_value
-    alter rtrim{$bit}l = $&strap
-  end
-  dc vsupply 0.55 1.25 0.001
-  let pg_mid = v(pg) - 0.5 * v(vrail)
-  let vrise = -1
-  meas dc vrise find v(vrail) when pg_mid=0 rise=1
-  if vrise < 0
-    let failed = 1
-  end
-  if other eq 0
-    let rise_low = vrise
-  else
-    let rise_high = vrise
-  end
-  destroy all
-end
-if abs(rise_high - 0.9) < abs(rise_low - 0.9)
-  let code = code + 1
-end
-echo "# searched: code $&code, rises $&rise_low V and $&rise_high V about 0.90 V"
 
 * RAIL SWEEPS AT THE CHOSEN CODE
-  foreach bit 0 1 2 3
-    let bit_value = floor(code / 2^$bit) - 2 * floor(code / 2^($bit + 1))
-    let strap = 1 + (1e12 - 1) * (1 - bit_value)
-    alter rtrim{$bit}h = $&strap
-    let strap = 1 + (1e12 - 1) * bit_value
-    alter rtrim{$bit}l = $&strap
-  end
 * Each sweep runs down from a clamped rail, so that it starts from the reference's running state.
 foreach temperature 0 70
   option temp=$temperature
