@@ -1,12 +1,13 @@
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from harvest import ngspice, waveform
 
+DECK = ngspice.project_root() / "benches" / "pg_trim.sp"
 TARGET_V = 0.90
 SEARCH_TEMP = 27.0
 SWEEP = (0.55, 1.25, 0.002)
@@ -14,32 +15,15 @@ CODES = range(16)
 MID_CODE = 8
 # codes that the search may pick over mismatch with room left at either end
 INNER_CODES = (2, 13)
+SPAN_CODES = (INNER_CODES[0] - 1, INNER_CODES[0], INNER_CODES[1], INNER_CODES[1] + 1)
+SEARCH_WEIGHTS = (8, 4, 2, 1)
 REPEAT_TOLERANCE_V = 1e-4
-STRAP_ON = 1.0
-STRAP_OFF = 1e12
-# error that marks a search code whose threshold lies outside the sweep
-OUTSIDE_V = 10.0
-CHOSEN = None
+SWEEP_FILES = ("rise", "fall", "untrimmed", "last")
 
 
 def sweep_points():
     low, high, step = SWEEP
     return int(round((high - low) / step)) + 1
-
-
-def strap_values(code):
-    """Resistor values that strap TRIM0 to TRIM3 for a code, as (name, ohm) pairs."""
-    values = []
-    for bit in range(4):
-        high = (code >> bit) & 1
-        values.append((f"rtrim{bit}h", STRAP_ON if high else STRAP_OFF))
-        values.append((f"rtrim{bit}l", STRAP_OFF if high else STRAP_ON))
-    return values
-
-
-def strap_lines(code):
-    """Alter commands that strap TRIM0 to TRIM3 for a code without re-parsing the deck."""
-    return [f"alter {name} = {ohm:g}" for name, ohm in strap_values(code)]
 
 
 def latch_lines(rail, command=".nodeset", prefix="xh.xcore.xrect"):
@@ -58,100 +42,42 @@ def latch_lines(rail, command=".nodeset", prefix="xh.xcore.xrect"):
     return lines
 
 
-def bench_lines():
-    root = ngspice.project_root()
-    lines = ngspice.header_lines()
-    lines += [
-        f".include {root}/netlist/harvester.spice",
-        "",
-        "* rail from a source with a real impedance, RF pins at DC",
-        "vsupply supply 0 1.0",
-        "rsupply supply vrail 1",
-        "xh 0 0 vrail pg trim0 trim1 trim2 trim3 0 harvester",
-        "cpg pg 0 10f",
-    ]
-    for bit in range(4):
-        lines.append(f"rtrim{bit}h trim{bit} vrail {STRAP_OFF:g}")
-        lines.append(f"rtrim{bit}l trim{bit} 0 {STRAP_ON:g}")
-    lines += latch_lines(0.9)
-    lines.append(".options method=gear reltol=1e-4")
-    return lines
+def nominal_run():
+    """True on the run without mismatch: signoff leaves SIGNOFF_SEED empty there."""
+    return not os.environ.get("SIGNOFF_SEED")
 
 
-def search_steps():
-    return [(f"search{code}", code, SEARCH_TEMP, True) for code in CODES]
+def fill(text, values):
+    """The deck with its `.csparam` lines set and the corner's header included."""
+    for name, value in values.items():
+        line = re.compile(rf"^\.csparam\s+{name}\s*=.*$", re.IGNORECASE | re.MULTILINE)
+        if len(line.findall(text)) != 1:
+            raise ngspice.SimulationError(f"the deck must hold exactly one '.csparam {name}=' line")
+        text = line.sub(f".csparam {name}={value:g}", text)
+    title, _, body = text.partition("\n")
+    return "\n".join([title] + ngspice.header_lines() + [body])
 
 
-def plan(temperature):
-    """The sweeps of one sample, in order, as (label, code, temperature, rising).
-
-    The search runs every code at 27 C. The deck then picks the code itself (CHOSEN), so
-    that the rise and fall at the corner temperature see the same mismatch draw. The mid
-    code is swept once more at the corner temperature and again at 27 C, to compare with
-    its search sweep.
-    """
-    steps = search_steps()
-    steps += [("rise", CHOSEN, temperature, True), ("fall", CHOSEN, temperature, False)]
-    steps += [("untrimmed", MID_CODE, temperature, True), ("last", MID_CODE, SEARCH_TEMP, True)]
-    return steps
-
-
-def search_lines(code):
-    """Error of one search sweep against the target, kept in a variable for the choice.
-
-    The measure is guarded because a failed meas keeps its old value and logs an error, and
-    a code whose threshold lies outside the sweep is expected at the trim range's ends.
-    """
-    last = sweep_points() - 1
-    return [
-        "let d = v(pg) - 0.5 * v(vrail)",
-        f"let e = {OUTSIDE_V:g}",
-        f"if d[0] < 0 & d[{last}] > 0",
-        "  meas dc vth find v(vrail) when d=0 rise=1",
-        f"  let e = abs(vth - {TARGET_V:g})",
-        "end",
-        f'set err{code} = "$&e"',
-    ]
-
-
-def choice_lines():
-    """Nearest code to the target, the lower one on a tie, with its strap values."""
-    lines = [f"set best = {MID_CODE}", f"set beste = {OUTSIDE_V:g}"]
-    for name, ohm in strap_values(MID_CODE):
-        lines.append(f"set {name} = {ohm:g}")
-    for code in CODES:
-        lines += [f"if $err{code} < $beste", f"  set best = {code}", f"  set beste = $err{code}"]
-        lines += [f"  set {name} = {ohm:g}" for name, ohm in strap_values(code)]
-        lines.append("end")
-    lines.append('echo "trim_code_deck = $best"')
-    return lines
-
-
-def deck(steps):
+def deck(temperature, span=False, search_only=False):
     low, high, step = SWEEP
-    lines = ["pg_trim sweeps of one sample"] + bench_lines() + [".control"]
-    searched = False
-    for label, code, temperature, rising in steps:
-        if code is CHOSEN and not searched:
-            raise ValueError("the chosen code is swept before the search")
-        lines.append(f"option temp={temperature:g}")
-        if code is CHOSEN:
-            lines += [f"alter {name} = ${name}" for name, _ in strap_values(MID_CODE)]
-        else:
-            lines += strap_lines(code)
-        if rising:
-            lines.append(f"dc vsupply {low:g} {high:g} {step:g}")
-        else:
-            lines.append(f"dc vsupply {high:g} {low:g} {-step:g}")
-        lines.append(f"wrdata {label}.dat v(vrail) v(pg)")
-        if label.startswith("search"):
-            lines += search_lines(code)
-        lines.append("destroy all")
-        if label == f"search{CODES[-1]}":
-            lines += choice_lines()
-            searched = True
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    values = {
+        "corner_temp": temperature,
+        "search_temp": SEARCH_TEMP,
+        "target": TARGET_V,
+        "sweep_low": low,
+        "sweep_high": high,
+        "sweep_step": step,
+        "span_codes": int(span),
+        "search_only": int(search_only),
+    }
+    return fill(DECK.read_text(), values)
+
+
+def clear(folder):
+    """Remove sweeps of an earlier run, so that a sweep this run left out cannot be read."""
+    names = [f"search{code}" for code in CODES] + [f"span{code}" for code in SPAN_CODES]
+    for name in names + list(SWEEP_FILES):
+        (Path(folder) / f"{name}.dat").unlink(missing_ok=True)
 
 
 def read_sweep(path, rising):
@@ -172,28 +98,77 @@ def threshold(path, rising):
 
 
 def search_threshold(path):
-    """Rising threshold of a search sweep, or None where it lies outside the sweep."""
+    """Rising threshold of a 27 C sweep: -inf where PG is high from its start, +inf where it never rises."""
     vrail, pg = read_sweep(path, True)
     above = pg - vrail / 2 > 0
-    if above[0] or not above[-1]:
-        return None
+    if above[0]:
+        return -math.inf
+    if not above[-1]:
+        return math.inf
     return waveform.crossing(vrail, pg - vrail / 2, 0.0, rising=True, expect_points=sweep_points(),
                              settled=True)
 
 
-def choose_code(thresholds, target=TARGET_V):
-    """The code whose rising threshold lies nearest the target; the lower code on a tie.
+def binary_search(threshold_of, target=TARGET_V):
+    """The code whose rising threshold lies nearest the target, the lower code on a tie.
 
-    A code whose threshold lay outside the sweep is given as None.
+    The threshold grows with the code, so the code is built bit by bit as the highest one at
+    or below the target and then set against the code above it. threshold_of(code) gives a
+    code's threshold, infinite outside the sweep; such a code is never picked.
     """
-    if len(thresholds) != len(CODES):
-        raise waveform.MeasureError(f"{len(thresholds)} codes measured, expected {len(CODES)}")
-    found = {code: value for code, value in thresholds.items() if value is not None}
-    if not found:
+    low_code = high_code = None
+    base = 0
+    for weight in SEARCH_WEIGHTS:
+        code = base + weight
+        if threshold_of(code) <= target:
+            low_code = base = code
+        else:
+            high_code = code
+    if low_code is None:
+        if threshold_of(0) <= target:
+            low_code = 0
+        else:
+            high_code = 0
+    candidates = [code for code in (low_code, high_code)
+                  if code is not None and math.isfinite(threshold_of(code))]
+    if not candidates:
         raise waveform.MeasureError("no code has its threshold inside the sweep")
-    codes = sorted(found)
-    errors = [abs(found[code] - target) for code in codes]
-    return codes[int(np.argmin(errors))]
+    return min(candidates, key=lambda code: abs(threshold_of(code) - target))
+
+
+def search(folder):
+    """Thresholds of the search sweeps in folder and the code that they pick."""
+    thresholds = {}
+
+    def threshold_of(code):
+        if code not in thresholds:
+            thresholds[code] = search_threshold(Path(folder) / f"search{code}.dat")
+        return thresholds[code]
+
+    code = binary_search(threshold_of)
+    return thresholds, code
+
+
+def run(folder, name, text):
+    clear(folder)
+    log = ngspice.run(text, folder, name, transient_op_ok=True)
+    found = ngspice.figures(log).get("trim_code_deck")
+    return log, None if found is None else int(found)
+
+
+def checked_search(folder, deck_code):
+    thresholds, code = search(folder)
+    if deck_code is None:
+        raise ngspice.SimulationError("the deck printed no trim code")
+    if code != deck_code:
+        raise waveform.MeasureError(f"the deck picked code {deck_code} and its sweeps pick {code}")
+    return thresholds, code
+
+
+def search_code(folder):
+    """Run the 27 C search alone and return the code that it picks."""
+    _, deck_code = run(folder, "search", deck(SEARCH_TEMP, search_only=True))
+    return checked_search(folder, deck_code)[1]
 
 
 def trim_span(thresholds, target=TARGET_V):
@@ -204,40 +179,23 @@ def trim_span(thresholds, target=TARGET_V):
     u * v_k / v_mid, up to where it sits midway between the two.
     """
     mid = thresholds.get(MID_CODE)
-    if mid is None:
+    if mid is None or not math.isfinite(mid):
         raise waveform.MeasureError("the mid code's threshold lies outside the sweep")
     ends = []
     for inner, outer in ((INNER_CODES[0], INNER_CODES[0] - 1), (INNER_CODES[1], INNER_CODES[1] + 1)):
         pair = thresholds.get(inner), thresholds.get(outer)
-        if None in pair:
+        if None in pair or not all(math.isfinite(value) for value in pair):
             raise waveform.MeasureError(f"code {inner} or {outer} lies outside the sweep")
         ends.append(2 * target * mid / sum(pair))
     return min(ends), max(ends)
 
 
-def search(folder):
-    """Thresholds of the search sweeps in folder and the code that they pick."""
-    thresholds = {code: search_threshold(Path(folder) / f"search{code}.dat") for code in CODES}
-    return thresholds, choose_code(thresholds)
-
-
-def search_code(folder):
-    """Run the 27 C search alone and return the code that it picks."""
-    ngspice.run(deck(search_steps()), folder, "search", transient_op_ok=True)
-    return search(folder)[1]
-
-
-def evaluate(folder, steps, deck_code):
-    labels = {label for label, *_ in steps}
-    if not {"rise", "fall", "untrimmed", "last"} <= labels:
-        raise waveform.MeasureError("the plan lacks the chosen code's or the mid code's sweeps")
-    thresholds, code = search(folder)
-    if code != deck_code:
-        raise waveform.MeasureError(f"the deck picked code {deck_code} and its sweeps pick {code}")
+def evaluate(folder, deck_code, span):
     folder = Path(folder)
+    thresholds, code = checked_search(folder, deck_code)
     mid = thresholds[MID_CODE]
     last = threshold(folder / "last.dat", True)
-    if mid is None or abs(mid - last) > REPEAT_TOLERANCE_V:
+    if not math.isfinite(mid) or abs(mid - last) > REPEAT_TOLERANCE_V:
         raise waveform.MeasureError(
             f"mid code read {mid} V in the search and {last:.5f} V last: "
             "the sample did not keep one mismatch draw")
@@ -252,10 +210,14 @@ def evaluate(folder, steps, deck_code):
         "trim_code": code,
         "repeat_uv": 1e6 * abs(mid - last),
     }
+    if not span:
+        return results
 
     # an outer code can lie beyond the sweep at the extreme corners
+    span_thresholds = {code: search_threshold(folder / f"span{code}.dat") for code in SPAN_CODES}
+    span_thresholds[MID_CODE] = mid
     try:
-        results["trim_span_low_v"], results["trim_span_high_v"] = trim_span(thresholds)
+        results["trim_span_low_v"], results["trim_span_high_v"] = trim_span(span_thresholds)
     except waveform.MeasureError as exc:
         print(f"# no trim span: {exc}")
     return results
@@ -268,15 +230,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.temp is None:
         parser.error("the corner temperature is needed (SIGNOFF_TEMP)")
-    steps = plan(float(args.temp))
+
+    # The span rows are judged on the nominal run alone, so mismatch samples skip its sweeps.
+    span = nominal_run()
     try:
-        log = ngspice.run(deck(steps), args.folder, "pg_trim", transient_op_ok=True)
-        deck_code = ngspice.figures(log).get("trim_code_deck")
-        if deck_code is None:
-            raise ngspice.SimulationError("the deck printed no trim code")
-        results = evaluate(args.folder, steps, int(deck_code))
+        log, deck_code = run(args.folder, "pg_trim", deck(float(args.temp), span=span))
+        results = evaluate(args.folder, deck_code, span)
         results["op_fallbacks"] = ngspice.transient_ops(log)
-    except (ngspice.SimulationError, waveform.MeasureError) as exc:
+    except (ngspice.SimulationError, waveform.MeasureError, OSError) as exc:
         print(f"# pg_trim failed: {exc}", file=sys.stderr)
         return 1
     for name, value in results.items():
