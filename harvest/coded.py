@@ -11,10 +11,7 @@ CODE_LINE = re.compile(r"^\.param\s+code\s*=\s*\d+\s*$", re.IGNORECASE | re.MULT
 
 def search_code(folder):
     """The trim code that the 27 C search picks for this corner."""
-    steps = [(f"search{code}", code, pg_trim.SEARCH_TEMP, True) for code in pg_trim.CODES]
-    ngspice.run(pg_trim.deck(steps), folder, "search", transient_op_ok=True)
-    thresholds = {code: pg_trim.search_threshold(Path(folder) / f"search{code}.dat") for code in pg_trim.CODES}
-    return pg_trim.choose_code(thresholds)
+    return pg_trim.search_code(folder)
 
 
 def with_code(text, code):
