@@ -40,8 +40,9 @@ def tap_ratios(p):
 
 
 class Sheet:
-    def __init__(self, ports):
+    def __init__(self, ports, generator="gen_housekeeping.py"):
         self.ports = ports
+        self.generator = generator
         self.lines = []
         self.count = 0
 
@@ -64,29 +65,30 @@ class Sheet:
         self.label(x + 20, y, b, 1)
         self.text(x + 90, y - 20, why)
 
+    def two_pin(self, x, y, top, bottom, why):
+        self.label(x, y - 30, top, 0)
+        self.label(x, y + 30, bottom, 0)
+        self.text(x + 40, y - 20, why)
+
     def res(self, x, y, name, p, m, ohm, bends, why):
         length = rhigh_length(ohm, bends)
         self.lines.append(
             f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 "
             f"{{name={name} w=0.5e-6 l={length:.3f}e-6 model=rhigh body=VSS spiceprefix=X b={bends} m=1}}")
-        self.label(x, y - 30, p, 0)
-        self.label(x, y + 30, m, 0)
-        self.text(x + 40, y - 20, why)
+        self.two_pin(x, y, p, m, why)
 
     def cap(self, x, y, name, top, bottom, side_um, why):
         self.lines.append(
             f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
             f"{{name={name} model=cap_cmim w={side_um}e-6 l={side_um}e-6 m=1 spiceprefix=X}}")
-        self.label(x, y - 30, top, 0)
-        self.label(x, y + 30, bottom, 0)
-        self.text(x + 40, y - 20, why)
+        self.two_pin(x, y, top, bottom, why)
 
     def write(self, path):
         head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         pins = []
         for i, port in enumerate(self.ports):
             pins.append(f"C {{iopin.sym}} -400 {-200 + 20 * i} 0 0 {{name=p{i + 1} lab={port}}}")
-        note = ["T {Typed out by gen_housekeeping.py beside this file. Edit the script, not this sheet.}"
+        note = [f"T {{Typed out by {self.generator} beside this file. Edit the script, not this sheet.}}"
                 " -400 -260 0 0 0.3 0.3 {}"]
         with open(path, "w") as f:
             f.write("\n".join(head + note + pins + self.lines) + "\n")
@@ -123,6 +125,25 @@ def placers(sheet, grid):
         sheet.mos(*grid.next(), "p", *a)
 
     return n, pm
+
+
+def trim_select(grid, n, pm, pass_why):
+    """Static inverters on TRIM0 to TRIM3 and a tree of NMOS switches that passes tap T<code> to VP."""
+    grid.section("TRIM DECODE")
+    for bit in range(4):
+        n(f"MTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.3, 0.13, 1, "static inverter, minimum size")
+        pm(f"MTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VRAIL", "VRAIL", 0.6, 0.13, 1, "static inverter, minimum size")
+
+    grid.section("TAP SELECT")
+    level_in = [f"T{k}" for k in range(16)]
+    for bit in range(4):
+        outs = []
+        for j in range(len(level_in) // 2):
+            out = "VP" if bit == 3 else f"S{bit}_{j}"
+            n(f"MX{bit}_{2 * j}", level_in[2 * j], f"TRIMB{bit}", out, "VSS", 0.5, 0.13, 1, pass_why)
+            n(f"MX{bit}_{2 * j + 1}", level_in[2 * j + 1], f"TRIM{bit}", out, "VSS", 0.5, 0.13, 1, pass_why)
+            outs.append(out)
+        level_in = outs
 
 
 def bias(p):
@@ -191,23 +212,7 @@ def pgood(p):
            "3 us behind a rising rail, so PG tripped far above its threshold. Sized a little below "
            "the value that makes the taps track the rail, so that a fast rise never trips early")
 
-    g.section("TRIM DECODE")
-    for bit in range(4):
-        n(f"MTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.3, 0.13, 1, "static inverter, minimum size")
-        pm(f"MTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VRAIL", "VRAIL", 0.6, 0.13, 1, "static inverter, minimum size")
-
-    g.section("TAP SELECT")
-    level_in = [f"T{k}" for k in range(16)]
-    for bit in range(4):
-        outs = []
-        for j in range(len(level_in) // 2):
-            out = "VP" if bit == 3 else f"S{bit}_{j}"
-            n(f"MX{bit}_{2 * j}", level_in[2 * j], f"TRIMB{bit}", out, "VSS", 0.5, 0.13, 1,
-              "NMOS pass, the rail on its gate is well above the 0.35 V taps")
-            n(f"MX{bit}_{2 * j + 1}", level_in[2 * j + 1], f"TRIM{bit}", out, "VSS", 0.5, 0.13, 1,
-              "NMOS pass, the rail on its gate is well above the 0.35 V taps")
-            outs.append(out)
-        level_in = outs
+    trim_select(g, n, pm, "NMOS pass, the rail on its gate is well above the 0.35 V taps")
 
     g.section("COMPARATOR")
     n("MTL", "CS", "VD", "VSS", "VSS", 2, 4, 1, "tail, one MT unit, I_ref/2")
@@ -247,13 +252,19 @@ def pgood(p):
     return sh
 
 
-def main():
+def arguments(defaults):
+    """Output folder and parameters from the command line: FOLDER [params.json]."""
     out = sys.argv[1]
-    p = dict(DEFAULTS)
+    p = dict(defaults)
     if len(sys.argv) > 2:
         with open(sys.argv[2]) as f:
             p.update(json.load(f))
     os.makedirs(out, exist_ok=True)
+    return out, p
+
+
+def main():
+    out, p = arguments(DEFAULTS)
     bias(p).write(os.path.join(out, "bias.sch"))
     pgood(p).write(os.path.join(out, "pgood.sch"))
 

@@ -3,12 +3,12 @@
 
 usage: python3 xschem/gen_limiter.py xschem [params.json]
 """
-import json
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gen_housekeeping import DEFAULTS as HOUSEKEEPING, RHIGH_PER_UM, Grid, Sheet, placers  # noqa: E402
+from gen_housekeeping import (  # noqa: E402
+    DEFAULTS as HOUSEKEEPING, RHIGH_PER_UM, Grid, Sheet, arguments, placers, trim_select)
 
 PORTS = ["VRAIL", "ILIM", "VSS", "VT", "EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
 
@@ -43,20 +43,8 @@ def bends_for(ohm, segment_um):
     return max(0, round(ohm / RHIGH_PER_UM / segment_um) - 1)
 
 
-class LimiterSheet(Sheet):
-    def write(self, path):
-        head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        pins = []
-        for i, port in enumerate(self.ports):
-            pins.append(f"C {{iopin.sym}} -400 {-200 + 20 * i} 0 0 {{name=p{i + 1} lab={port}}}")
-        note = ["T {Typed out by gen_limiter.py beside this file. Edit the script, not this sheet.}"
-                " -400 -260 0 0 0.3 0.3 {}"]
-        with open(path, "w") as f:
-            f.write("\n".join(head + note + pins + self.lines) + "\n")
-
-
 def limiter(p):
-    sh = LimiterSheet(PORTS)
+    sh = Sheet(PORTS, "gen_limiter.py")
     g = Grid(sh)
     n, pm = placers(sh, g)
 
@@ -115,33 +103,12 @@ def limiter(p):
     sh.res(*g.next(), "RBOT", "T15", "VSS", bottom, bends_for(bottom, p["segment_um"]),
            "bottom of the string, sets the code 15 tap")
 
-    g.section("TRIM DECODE")
-    for bit in range(4):
-        n(f"MTN{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VSS", "VSS", 0.3, 0.13, 1, "static inverter, minimum size")
-        pm(f"MTP{bit}", f"TRIMB{bit}", f"TRIM{bit}", "VRAIL", "VRAIL", 0.6, 0.13, 1, "static inverter, minimum size")
-
-    g.section("TAP SELECT")
-    level_in = [f"T{k}" for k in range(16)]
-    for bit in range(4):
-        outs = []
-        for j in range(len(level_in) // 2):
-            out = "VP" if bit == 3 else f"S{bit}_{j}"
-            n(f"MX{bit}_{2 * j}", level_in[2 * j], f"TRIMB{bit}", out, "VSS", 0.5, 0.13, 1,
-              "NMOS pass, the taps sit near 0.36 V")
-            n(f"MX{bit}_{2 * j + 1}", level_in[2 * j + 1], f"TRIM{bit}", out, "VSS", 0.5, 0.13, 1,
-              "NMOS pass, the taps sit near 0.36 V")
-            outs.append(out)
-        level_in = outs
+    trim_select(g, n, pm, "NMOS pass, the taps sit near 0.36 V")
     return sh
 
 
 def main():
-    out = sys.argv[1]
-    p = dict(DEFAULTS)
-    if len(sys.argv) > 2:
-        with open(sys.argv[2]) as f:
-            p.update(json.load(f))
-    os.makedirs(out, exist_ok=True)
+    out, p = arguments(DEFAULTS)
     limiter(p).write(os.path.join(out, "limiter.sch"))
 
 
