@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import sys
 import tomllib
@@ -31,7 +32,7 @@ def source(status):
     return "none"
 
 
-def _load(path, seen=()):
+def load(path, seen=()):
     """A signoff configuration with its included files, as one list of tables per key."""
     path = Path(path)
     if path in seen:
@@ -40,7 +41,7 @@ def _load(path, seen=()):
     merged = {}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        for key, value in _load(include, seen + (path,)).items():
+        for key, value in load(include, seen + (path,)).items():
             merged.setdefault(key, []).extend(value)
     for key, value in data.items():
         if key == "include":
@@ -49,42 +50,123 @@ def _load(path, seen=()):
     return merged
 
 
+def _deck_lines(path, parents=()):
+    """A deck's element and dot lines, its .include files read in, without title, comments or .control."""
+    text = path.read_text(errors="replace").replace("$ROOT", ".").replace("${ROOT}", ".")
+    lines = [line.strip() for line in text.split("\n")]
+    if not parents:
+        lines = lines[1:]
+    text = "\n".join(re.sub(r"\s+(\$\s|;).*", "", line) for line in lines if line and line[0] != "*")
+    control = False
+    for line in text.replace("\n+", " ").split("\n"):
+        first = line.split()[0].lower() if line.split() else ""
+        control = first == ".control" or control and first != ".endc"
+        if control or first in ("", ".endc"):
+            continue
+        include = re.match(r"""\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if not include:
+            yield line
+            continue
+        name = os.path.expandvars(include[1])
+        other = path.parent / name if (path.parent / name).exists() else Path(name)
+        if not other.exists():
+            raise ValueError(f"{path}: the included file {name} is missing")
+        if other.resolve() not in [one.resolve() for one in (*parents, path)]:
+            yield from _deck_lines(other, (*parents, path))
+
+
+def deck_cells(deck, cells):
+    """The cells among `cells` that a deck instantiates, at its top level or through its own subcircuits."""
+    own = {name.lower(): name for name in cells}
+    uses, inside = {"": []}, [""]
+    for line in _deck_lines(Path(deck)):
+        words = re.split(r"(?i)\s+(?:params:|\S+\s*=)", line)[0].split()
+        first = words[0].lower()
+        if first == ".subckt" and len(words) > 1:
+            inside.append(words[1].lower())
+            uses.setdefault(inside[-1], [])
+        elif first == ".ends" and len(inside) > 1:
+            inside.pop()
+        elif first[0] == "x" and len(words) > 1 and inside[-1] not in own:
+            uses[inside[-1]].append(words[-1].lower())
+
+    # a cell is a leaf here: the deck's own copy of it is replaced by the configuration's
+    found, reached, todo = [], set(), list(uses[""])
+    while todo:
+        name = todo.pop(0)
+        if name in own:
+            found.append(own[name])
+        elif name in uses and name not in reached:
+            reached.add(name)
+            todo += uses[name]
+    return list(dict.fromkeys(found))
+
+
+def describe(cells, drawn):
+    """Words such as 'core extracted, bias and pgood schematic'."""
+    extracted = [cell for cell in cells if cell in drawn]
+    schematic = [cell for cell in cells if cell not in drawn]
+    parts = []
+    if extracted:
+        parts.append(" and ".join(extracted) + " extracted")
+    if schematic:
+        parts.append(" and ".join(schematic) + " schematic")
+    return ", ".join(parts)
+
+
+def bench_cells(data, bench):
+    """The cells that a bench simulates: its cell list, or for a deck the cells that the deck instantiates."""
+    if "cell" in bench:
+        return bench["cell"]
+    if "deck" not in bench:
+        raise ValueError(f"bench {bench['name']} names no cell and has no deck")
+    library = [cell for table in data.get("library", []) for cell in table.get("cells", [])]
+    found = deck_cells(bench["deck"], library)
+    if not found:
+        raise ValueError(f"the deck of bench {bench['name']} instantiates none of the cells {', '.join(library)}")
+    return found
+
+
+def drawn_cells(data):
+    """The cells that run from their extraction: a layout or extracted key in [library] or their [[cell]]."""
+    library = {key: value for table in data.get("library", []) for key, value in table.items()}
+    names = [cell for cell in library.get("cells", [])] + [cell["name"] for cell in data.get("cell", [])]
+    keys = {name: dict(library) for name in names}
+    for cell in data.get("cell", []):
+        keys[cell["name"]].update(cell)
+    return {name for name, entry in keys.items() if entry.get("layout") or entry.get("extracted")}
+
+
 def cell_sources(config):
     """For each row's words (its 'about'), the source of every cell its bench simulates.
 
     A cell with a layout runs from its extraction; any other from its schematic. signoff's
-    own status says only 'on the schematic' once any cell of the bench lacks a layout, so
-    this names which.
+    own status says only 'on the schematic' once any cell of the bench lacks a layout, and
+    nothing once every cell has one, so this names which.
     """
-    data = _load(config)
-    library = [c for table in data.get("library", []) for c in table.get("cells", [])]
-    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
-    benches = {bench["name"]: bench.get("cell", library) for bench in data.get("bench", [])}
+    data = load(config)
+    drawn = drawn_cells(data)
+    benches = {bench["name"]: bench_cells(data, bench) for bench in data.get("bench", [])}
     found = {}
     for row in data.get("spec", []):
         bench = row["figure"].split(".")[0]
         if bench not in benches:
             continue  # a bench not built yet; a row measured on it fails in row_source
-        cells = benches[bench]
-        extracted = [c for c in cells if c in drawn]
-        schematic = [c for c in cells if c not in drawn]
-        parts = []
-        if extracted:
-            parts.append(" and ".join(extracted) + " extracted")
-        if schematic:
-            parts.append(" and ".join(schematic) + " schematic")
-        found[row.get("about", row["name"])] = ", ".join(parts)
+        found[row.get("about", row["name"])] = describe(benches[bench], drawn)
     return found
 
 
 def row_source(row, sources):
-    """The Source cell of one row: signoff's word, refined by the cells when a config is read."""
+    """The Source cell of one row: signoff's word, or the cells when a configuration is read."""
     word = source(row["Status"])
-    if sources is None or word != "schematic" and word != "extracted":
+    if sources is None or row["Status"].startswith("not measured"):
         return word
     if row["Row"] not in sources:
         raise ValueError(f"row '{row['Row']}' is in no [[spec]] of the configuration on a listed bench")
-    return sources[row["Row"]]
+    named = sources[row["Row"]]
+    if (word == "schematic") != ("schematic" in named):
+        raise ValueError(f"row '{row['Row']}' is {row['Status']} in signoff's table, but its bench runs {named}")
+    return named
 
 
 def markdown(table_md, run, sources=None):

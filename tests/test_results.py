@@ -101,3 +101,115 @@ def test_sources_fail_on_an_unknown_row_or_bench(tmp_path, monkeypatch):
     (tmp_path / "README.md").write_text("<!-- results start -->\n<!-- results end -->\n")
     assert results.main(["--table", "table.md", "--run", "r", "--config", "missing.toml"]) == 1
     assert results.main(["--table", "table.md", "--run", "r", "--config", "harvest.toml"]) == 1
+
+
+DECK_CONFIG = """[library]
+cells = ["core", "bias", "pgood"]
+
+[[cell]]
+name = "core"
+layout = "build/core.gds"
+
+[[bench]]
+name = "latch"
+deck = "latch.sp"
+
+[[bench]]
+name = "idle"
+deck = "idle.sp"
+
+[[spec]]
+name = "latch_resolve"
+figure = "latch.resolve_us"
+about = "Latch resolves"
+
+[[spec]]
+name = "idle_current"
+figure = "idle.irail_ua"
+about = "Idle current"
+"""
+
+LATCH_DECK = """latch leaving its symmetric point
+* xpgood in a comment is no instance
+XCORE 0 0 vrail vt ilim vrail 0 0 0 0 0 CORE
+xcw ilim 0 cparasitic c=15f
+.control
+run
+.endc
+.end
+"""
+
+# the top comes in through an include, one instance runs over a continuation line, and a
+# subcircuit that is never placed holds pgood
+TOP = """.subckt top vrail ilim
+xcore 0 0 vrail ithr ilim good 0 0 0 vrail 0 core
+xbias vrail ilim ithr icmp 0
++ bias
+.ends top
+.subckt spare vrail
+xpgood vrail ithr icmp 0 0 0 vrail pg good 0 pgood
+.ends spare
+"""
+
+IDLE_DECK = """idle rail current
+.include top.spice
+xtop vrail ilim top
+.end
+"""
+
+DECK_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Latch resolves | at most 1 | 0.21 | us | fast_hot | 0.21 | 0.21 | met |
+| Idle current | at most 0.5 | 0.24 | uA | tt | 0.24 | 0.24 | met on the schematic |
+"""
+
+
+def write_deck_project(tmp_path, latch=LATCH_DECK, top=TOP):
+    (tmp_path / "harvest.toml").write_text(DECK_CONFIG)
+    (tmp_path / "latch.sp").write_text(latch)
+    (tmp_path / "idle.sp").write_text(IDLE_DECK)
+    if top is not None:
+        (tmp_path / "top.spice").write_text(top)
+    (tmp_path / "table.md").write_text(DECK_TABLE)
+
+
+def test_deck_sources_come_from_the_cells_the_deck_instantiates(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_deck_project(tmp_path)
+    assert results.deck_cells("latch.sp", ["core", "bias", "pgood"]) == ["core"]
+    assert results.deck_cells("idle.sp", ["core", "bias", "pgood"]) == ["core", "bias"]
+    sources = results.cell_sources("harvest.toml")
+    assert sources == {"Latch resolves": "core extracted", "Idle current": "core extracted, bias schematic"}
+    text = results.markdown("table.md", "CI run", sources)
+    assert "| fast_hot | core extracted | met |" in text
+    assert "| tt | core extracted, bias schematic | met |" in text
+
+
+def test_drawn_cells_read_the_library_layout_too():
+    data = {"library": [{"cells": ["core", "bias"], "layout": "build/all.gds"}], "cell": [{"name": "bias"}]}
+    assert results.drawn_cells(data) == {"core", "bias"}
+    data = {"library": [{"cells": ["core", "bias"]}], "cell": [{"name": "core", "extracted": "core.spice"}]}
+    assert results.drawn_cells(data) == {"core"}
+
+
+def test_deck_without_cells_or_include_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_deck_project(tmp_path, latch="latch\nr1 a 0 1k\n.end\n")
+    with pytest.raises(ValueError, match="instantiates none"):
+        results.cell_sources("harvest.toml")
+    write_deck_project(tmp_path, top=None)
+    (tmp_path / "top.spice").unlink()
+    with pytest.raises(ValueError, match="missing"):
+        results.cell_sources("harvest.toml")
+
+
+def test_source_that_disagrees_with_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_deck_project(tmp_path)
+    sources = results.cell_sources("harvest.toml")
+    (tmp_path / "table.md").write_text(DECK_TABLE.replace("| met |", "| met on the schematic |"))
+    with pytest.raises(ValueError, match="Latch resolves"):
+        results.markdown("table.md", "CI run", sources)
+    (tmp_path / "table.md").write_text(DECK_TABLE.replace("| met on the schematic |", "| met |"))
+    with pytest.raises(ValueError, match="Idle current"):
+        results.markdown("table.md", "CI run", sources)
