@@ -7,12 +7,17 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all netlists test pytest signoff results cpu clean layout layout-png rules extracted osdi
 .SECONDARY:
 
-# One steady-state run at tt, -16 dBm delivered into 100 kohm, on the drawn core; its own
-# figures are printed as a table, and signoff sim's whole output stays in build/make_run.log.
+# One steady-state run at tt, -16 dBm delivered into 100 kohm, on the drawn core, with signoff
+# sim's whole output in build/make_run.log. signoff sim exits 1 whenever a row it judged misses,
+# and match_delivered_share misses at these conditions, so its status is handed to run_summary,
+# which prints each figure with signoff's judgement and fails only on a log that is missing,
+# garbled or without figures.
+all: MAKE_RUN = rf_steady --corner tt --at prf_dbm=-16 --at rload=100000
 all: netlists extracted osdi
 	@mkdir -p build
-	-signoff sim signoff/harvest.toml rf_steady --corner tt --at prf_dbm=-16 --at rload=100000 > build/make_run.log 2>&1
-	$(PYTHON) -m harvest.run_summary build/make_run.log
+	@echo "signoff sim signoff/harvest.toml $(MAKE_RUN) > build/make_run.log 2>&1"
+	@status=0; signoff sim signoff/harvest.toml $(MAKE_RUN) > build/make_run.log 2>&1 || status=$$?; \
+	  $(PYTHON) -m harvest.run_summary build/make_run.log --config signoff/harvest.toml --sim-status $$status
 
 netlists: build/cells/core.spice build/cells/bias.spice build/cells/pgood.spice
 
