@@ -1,6 +1,6 @@
 # wellspring-harvest
 
-wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.39 V at slow_cold at -10 dBm into 100 pF), which stands open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
+wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.391 V at slow_cold, -10 dBm available into 100 pF, in the fresh-clone CI run of commit 0f0d193), which stands open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
 
 ```
  50 ohm port   L-match (board)         core (drawn)                         housekeeping
@@ -69,16 +69,34 @@ The drawn core (three rectifier stages with their coupling and hold caps, and th
 
 ## Set-up and use
 
-On a fresh machine of this project's kind, from the repository's root:
+From the repository's root:
 
 ```
-make          # netlists, the drawn core and the model, then one run at tt, -16 dBm into 100 kohm: a table of its own figures
+make          # netlists, the drawn core and the model, then one rf_steady run at tt, -16 dBm into 100 kohm
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the system and Python packages that these use and then calls `make test`.
+These need the following on PATH, the IHP SG13G2 PDK under `$PDK_ROOT`, and `$PYTHON_EXE` set to a Python that holds KLayout's module. The versions are those installed on the machine where `make` was last timed.
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, xschem and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
+| Tool | Used for | Version |
+|---|---|---|
+| signoff | signoff sim in `make`, signoff extract of the core, signoff run in `make test` | signoff 1.6c |
+| ngspice | every bench | ngspice-45, with KLU |
+| xschem | netlists of the leaf schematics | 3.4.7 |
+| Magic | the drawn core (layout/core.tcl) and signoff's extraction of it | 8.3.629 |
+| OpenVAF | model/harvester.va compiled into build/harvester.osdi | OpenVAF-reloaded |
+| KLayout's Python module, through `$PYTHON_EXE` | the rhigh layers added to build/core.gds, `make rules` and `make layout-png` | klayout 0.30.12 |
+| IHP SG13G2 PDK | device models, xschemrc, Magic's rc file and the KLayout DRC deck | |
+| python3 with numpy, scipy, pytest and matplotlib | the benches' scripts, the model fit, the summaries and the tests; Python 3.11 or later, for tomllib | Python 3.11.7, numpy 2.4.6, scipy 1.17.1, pytest 9.2.0, matplotlib 3.11.2 |
+| make, patch, git, rsync | the build and the sign-off; signoff applies the planted faults with patch | GNU Make 4.4.1, GNU patch 2.8, git 2.47.3, rsync 3.5.0 |
+
+`.ci/run` installs make, patch, git and rsync with apt where they are missing, and the four Python packages with pip. It checks that ngspice, xschem, signoff and OpenVAF are on PATH and then calls `make test`. Magic, KLayout and the PDK are not checked there, so they must be installed beforehand.
+
+`make` prints the run's conditions, the source of each block (the core from its extraction, bias and pgood from their schematics, as signoff/harvest.toml sets them), and each figure in words with its unit. A figure that a row reads at exactly these conditions and at tt also shows the row's limit and whether signoff judged it met. Rows set at other conditions are left out, because signoff sim judges them at this run's conditions too. match_delivered_share prints missed, because with coils of Q 30 no low-pass L-match delivers the 90 % of the available power at the pins that the row asks, and the row stands in signoff/pending as out of reach. signoff sim exits with status 1 for that row, which the summary says, and `make` exits 0 once the run has printed its figures. signoff sim's whole output stays in build/make_run.log.
+
+The time of `make test` is that of the CI run, given in the CPU time notes.
+
+signoff's last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
 ## Blocks
 
@@ -123,7 +141,7 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 | whole | benches/whole.sp through harvest/coded.py | -16 dBm available, rail pre-charged to 0.85 V, load enabled by PG |
 | model | harvest/model_bench.py | the trim search; the rectifier with the rail held at 0.5, 0.8 and 1.1 V at three source levels (delivered power, rail current, the pins' R and C from the fundamental); the limiter's DC sweep with the reference running; the fit of harvest/model_fit.py into a .model card for model/harvester.va; then rf_steady's search on the transistors and on the model at -16 dBm into 100 kohm (rail and PCE) and into 30 kohm (input resistance) |
 
-Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved at tt for -16 dBm into 100 kohm on the extracted core, whose pins are 8.03 kohm in parallel with 0.189 pF. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), and signoff/core.toml the drawn core alone.
+Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved with harvest/match.py at tt for -16 dBm into 100 kohm on the extracted core (commit 3337898), whose pins were 8.03 kohm in parallel with 0.189 pF in the converged rf_steady run of commit 0fd9b7e. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), and signoff/core.toml the drawn core alone.
 
 ## Documents
 
