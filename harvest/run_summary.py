@@ -184,7 +184,8 @@ def summary(text, config, sim_status=None):
     table.insert(1, tuple("-" * width for width in widths))
 
     def format_line(line):
-        cells = [line[0].ljust(widths[0]), line[1].rjust(widths[1])] + [cell.ljust(width) for cell, width in zip(line[2:], widths[2:])]
+        cells = [line[0].ljust(widths[0]), line[1].rjust(widths[1])]
+        cells += [cell.ljust(width) for cell, width in zip(line[2:], widths[2:])]
         return "  ".join(cells).rstrip()
 
     lines = [f"{run.bench} at corner {run.corner}" + (f", {said(run.conditions)}" if run.conditions else ""),
@@ -197,9 +198,9 @@ def summary(text, config, sim_status=None):
              "judges the bench's other rows at these conditions, where they mean nothing. `make test` judges "
              "every row at its own conditions, and signoff/pending lists the rows that are not met yet."]
     if sim_status:
-        notes.append(f"signoff sim exited with status {sim_status}, as it does when a run fails or a row "
-                     "that it judged misses, other than a stretch row" + (f". Here {' and '.join(missed)} missed" if missed else "")
-                     + ". The run printed its figures, so make goes on.")
+        here = f" Here {' and '.join(missed)} missed." if missed else ""
+        notes.append(f"signoff sim exited with status {sim_status}, as it does when a run fails or a row that it "
+                     f"judged misses, other than a stretch row.{here} The run printed its figures, so make goes on.")
     for note in notes:
         lines += [""] + textwrap.wrap(note, 96)
     return "\n".join(lines)
