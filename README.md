@@ -94,6 +94,8 @@ These need the following on PATH, the IHP SG13G2 PDK under `$PDK_ROOT`, and `$PY
 
 `make` prints the run's conditions, the source of each block (the core from its extraction, bias and pgood from their schematics, as signoff/harvest.toml sets them), and each figure in words with its unit. A figure that a row reads at exactly these conditions and at tt also shows the row's limit and whether signoff judged it met. Rows set at other conditions are left out, because signoff sim judges them at this run's conditions too. match_delivered_share prints missed, because with coils of Q 30 no low-pass L-match delivers the 90 % of the available power at the pins that the row asks, and the row stands in signoff/pending as out of reach. signoff sim exits with status 1 for that row, which the summary says, and `make` exits 0 once the run has printed its figures. signoff sim's whole output stays in build/make_run.log.
 
+On a fresh clone of commit 1006890 with an empty HOME, `make` took 4 min 48 s on one core, with a maximum resident set of 120552 kB (/usr/bin/time -v, on an 8-core machine shared with other runs). Building the netlists, the drawn core and the model alone took 7.5 s, and the rest is the rf_steady run: the trim search and six transient runs of the steady-state search.
+
 The time of `make test` is that of the CI run, given in the CPU time notes.
 
 signoff's last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
