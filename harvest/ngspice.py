@@ -178,3 +178,22 @@ def set_method(text, method):
     if len(pattern.findall(text)) != 1:
         raise SimulationError("the deck must hold exactly one '.options method=' line")
     return pattern.sub(f".options method={method}", text)
+
+
+def run_template(deck, values, folder, name, data, lines=(), method=None, transient_op_ok=False):
+    """Run a bench deck of benches/ filled with values, its wrdata file renamed NAME.dat.
+
+    The deck writes `data` exactly once; lines go in under the title (a .model card).
+    Returns the path of the data file.
+    """
+    text = fill((project_root() / deck).read_text(), values)
+    if method is not None:
+        text = set_method(text, method)
+    if text.count(f"wrdata {data} ") != 1:
+        raise SimulationError(f"{deck} must write {data} exactly once")
+    title, _, body = text.partition("\n")
+    text = "\n".join([title, *lines, body]).replace(f"wrdata {data} ", f"wrdata {name}.dat ")
+    path = Path(folder) / f"{name}.dat"
+    path.unlink(missing_ok=True)
+    run(text, folder, name, transient_op_ok=transient_op_ok)
+    return path

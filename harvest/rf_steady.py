@@ -31,27 +31,19 @@ def trim_nets(code):
     return ["vrail" if (code >> bit) & 1 else "0" for bit in range(4)]
 
 
-def deck(amplitude, precharge, rload, code=MID_CODE, settings=None, port="benches/rf_port.spice"):
-    """benches/rf_steady.sp at a source level, pre-charge, load and trim code."""
-    cycles, measured, points, method = settings or SETTINGS
-    text = (ngspice.project_root() / "benches/rf_steady.sp").read_text()
-    if port != "benches/rf_port.spice":
-        text = text.replace(".include benches/rf_port.spice", f".include {port}")
-    values = {"asrc": amplitude, "precharge": precharge, "load_ohm": rload, "code": code,
-              "points": points, "cycles": cycles, "measured": measured}
-    return ngspice.set_method(ngspice.fill(text, values), method)
-
-
 def run_point(folder, name, amplitude, precharge, rload, code=MID_CODE, settings=None,
               port="benches/rf_port.spice"):
-    """One run of the deck, its waveforms written to NAME.dat; returns that path."""
-    text = deck(amplitude, precharge, rload, code, settings, port)
-    if text.count(f"wrdata {DATA} ") != 1:
-        raise ngspice.SimulationError(f"benches/rf_steady.sp must write {DATA} exactly once")
-    path = Path(folder) / f"{name}.dat"
-    path.unlink(missing_ok=True)
-    ngspice.run(text.replace(f"wrdata {DATA} ", f"wrdata {name}.dat "), folder, name)
-    return path
+    """One run of benches/rf_steady.sp, its waveforms written to NAME.dat; returns that path."""
+    cycles, measured, points, method = settings or SETTINGS
+    values = {"asrc": amplitude, "precharge": precharge, "load_ohm": rload, "code": code,
+              "points": points, "cycles": cycles, "measured": measured}
+    deck = "benches/rf_steady.sp"
+    if port != "benches/rf_port.spice":
+        text = (ngspice.project_root() / deck).read_text()
+        deck = Path(folder) / "rf_steady_port.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(text.replace(".include benches/rf_port.spice", f".include {port}"))
+    return ngspice.run_template(deck, values, folder, name, DATA, method=method)
 
 
 def available_w(amplitude):
@@ -93,13 +85,17 @@ def measure(path, rload, settings=None):
 
 
 def starting_point(prf_dbm, rload):
-    """A first guess: the match delivers about 64 % of the available power, and 60 % of the
-    delivered power reaches the load unless the limiter holds the rail.
+    """A first guess of source amplitude and pre-charge.
 
-    The pre-charge starts below the knee, because a run pre-charged above it starts with the
-    clamp gate of its pre-charge and sinks a hundred microamps while its rail falls."""
+    The match delivers 51 % of the available power at -19 dBm, 66 % at -16 dBm and 70 % at
+    -10 dBm (rf_steady at tt on the extracted core, commit d869376), and 60 % of the
+    delivered power reaches the load unless the limiter holds the rail. The pre-charge starts
+    below the knee, because a run pre-charged above it starts with the clamp gate of its
+    pre-charge and sinks a hundred microamps while its rail falls.
+    """
     target = dbm_to_w(prf_dbm)
-    amplitude = 1.25 * math.sqrt(400.0 * target)
+    share = min(0.70, max(0.30, 0.66 + 0.05 * (prf_dbm + 16.0)))
+    amplitude = math.sqrt(8.0 * PORT_OHM * target / share)
     rail = min(KNEE_START_V, math.sqrt(0.6 * target * rload))
     return amplitude, rail
 
@@ -150,6 +146,9 @@ def main(argv=None):
     print(f"vrail_v = {point.rest_v:.5f}")
     print(f"pdel_uw = {1e6 * point.delivered_w:.4f}")
     print(f"pdel_error_pct = {100 * abs(point.power_error(target)):.4f}")
+    # The implied rail error takes the chord from the nearest charging run below, the
+    # shallow slope, because a chord into the clamp read 0.045 mV at tt where the shallow
+    # one read millivolts (harvest/steady.py, conductance).
     print(f"vrail_error_mv = {1e3 * abs(point.rail_error_v):.4f}")
     print(f"delivered_share_pct = {100 * point.delivered_w / available:.3f}")
     print(f"port_share_pct = {100 * leaving / available:.3f}")
@@ -178,7 +177,7 @@ def settle(folder, prf_dbm, rload, precharge=None, code=MID_CODE, port="benches/
         return point
 
     try:
-        point, _ = steady.search(simulate, target, amplitude, rail)
+        point, _ = steady.search(simulate, target, amplitude, rail, knee_v=KNEE_START_V)
     except (steady.SearchError, waveform.MeasureError, ngspice.SimulationError) as exc:
         print(f"# rf_steady failed: {exc}", file=sys.stderr)
         return None, len(runs)

@@ -28,23 +28,16 @@ class Point:
 
 def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolerance_v=1e-3,
            iterations=20, rail_range=(0.05, 1.6), step_v=0.15, power_window=0.05,
-           exponent_range=(1.0, 8.0), probe_v=0.01):
-    """Find the source amplitude and pre-charge at which `target_w` is delivered and the
-    rail is at rest.
+           exponent_range=(1.0, 8.0), probe_v=0.01, knee_v=None):
+    """Find the source amplitude and pre-charge at which `target_w` is delivered within
+    `tolerance` and the rail error that the capacitor's residual current implies is within
+    `rail_tolerance_v`.
 
-    simulate(amplitude, precharge) returns a Point. Delivered power must be within
-    `tolerance` of the target. The rail is judged by the error that the capacitor's residual
-    current implies, that current over the rail's conductance, which two pre-charges run
-    near the target power give. A relative test on the current alone cannot close on a
-    clamped rail, where the node carries tens of microamps into tens of millisiemens.
-
-    The amplitude follows the power law measured between the last two runs, because on a
-    clamped rail delivered power grows as the fourth power of the source and a square-law
-    step rings. The pre-charge is a bracketed root search on the capacitor current, and
-    only points run near the target power bound the bracket. While the first runs deliver
-    under a tenth of the target and the rail falls faster than the load alone drains it, each
-    starts `step_v` lower. Returns the converged point
-    and every point run; raises SearchError when the count runs out.
+    simulate(amplitude, precharge) returns a Point. The amplitude follows the power law of
+    the last two runs, because a clamped rail takes power as the fourth power of the source.
+    The pre-charge is a bracketed root search on the capacitor current, bounded only by runs
+    near the target power. Returns the converged point and every point run, or raises
+    SearchError when the count runs out.
     """
     if target_w <= 0 or amplitude <= 0:
         raise SearchError("target power and starting amplitude must be positive")
@@ -77,7 +70,7 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
 
         exponent = _power_law(history, exponent, exponent_range)
         amplitude = point.amplitude * (target_w / point.delivered_w) ** (1.0 / exponent)
-        rail = _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high)
+        rail = _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high, knee_v)
     if not history:
         raise SearchError(f"delivered power is {backed_off.delivered_w:g} W at every pre-charge "
                           f"down to {rail:g} V")
@@ -90,11 +83,9 @@ def search(simulate, target_w, amplitude, precharge, tolerance=0.01, rail_tolera
 def conductance(point, others, span_v=0.02):
     """Rail conductance at the point's pre-charge for its rail error, or None.
 
-    The chord runs to the nearest run below the point's pre-charge whose capacitor still
-    charges, within span_v. Near the knee the capacitor current is concave in the
-    pre-charge, because the clamp current grows exponentially, so this chord is the shallowest
-    that the runs give and never understates the distance to the rest: a chord into the clamp
-    read 0.045 mV where the rest lay some millivolts away. The slope is taken against the
+    The chord runs to the nearest charging run within span_v below the point. Near the knee
+    the capacitor current is concave in the pre-charge, so this chord never understates the
+    distance to the rest, where a chord into the clamp does. The slope is taken against the
     pre-charge, never the window's mean rail, because a run pre-charged above the knee keeps
     the clamp gate of its pre-charge while its rail falls.
     """
@@ -154,9 +145,8 @@ def _bracket_bound(point, near):
     """Bound on the point's rail error and the rest it implies, from the nearest near run
     whose capacitor current has the other sign, or None.
 
-    A bracket can close to within ngspice's noise, tens of nanoamps, where two runs lie too
-    close for a slope; the rest point then lies between them, so their distance bounds the
-    error and their middle stands for the rest.
+    The rest lies between the two, so their distance bounds the error where they lie too
+    close for a slope, as they do once a bracket closes within ngspice's noise.
     """
     others = [other for other in near
               if other is not point and other.cap_current_a * point.cap_current_a < 0]
@@ -200,23 +190,23 @@ def _bracket(near, history):
         return None
     width = above.precharge - below.precharge
     f_below, f_above = below.cap_current_a, above.cap_current_a
+    # an end kept for two runs in a row means the guess is creeping from the other side, as
+    # it does against the clamp's exponential, so bisect instead
+    recent = history[-2:]
+    if below not in recent or above not in recent:
+        return below.precharge + 0.5 * width
     secant = below.precharge + width * f_below / (f_below - f_above)
     g = conductance(below, near)
-    if g is not None:
+    if g is None:
+        guess = secant
+    else:
         shallow = min(below.precharge + f_below / g, above.precharge)
         guess = below.precharge + math.sqrt((secant - below.precharge) * (shallow - below.precharge))
-    else:
-        # an end kept for two runs in a row means regula falsi is creeping from the other
-        # side, as it does against the clamp's exponential, so bisect instead
-        recent = history[-2:]
-        if below not in recent or above not in recent:
-            return below.precharge + 0.5 * width
-        guess = secant
     margin = 0.1 * width
     return min(max(guess, below.precharge + margin), above.precharge - margin)
 
 
-def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high):
+def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high, knee_v=None):
     """The next pre-charge, from points run near the target power only.
 
     A point run far from the target power settles elsewhere, so it never bounds the bracket.
@@ -253,6 +243,11 @@ def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high
         # step aims past the rest to land a run on its charging side
         step -= max(0.25 * abs(step), 5e-4)
     step = max(-step_v, min(step_v, step))
+    if knee_v is not None and step > probe_v and point.precharge + step > knee_v:
+        # a chord from below the knee aims far past it, into the clamp, where a run keeps the
+        # gate of its pre-charge and gives the bracket a far end, so above the knee the rail
+        # climbs a probe step at a time
+        step = max(probe_v, knee_v - point.precharge)
     rail = min(max(point.precharge + step, low), high)
     if abs(rail - point.precharge) < 1e-9:
         raise SearchError(f"the pre-charge is pinned at the end of {low:g} to {high:g} V")
@@ -263,10 +258,8 @@ def efficiency_pct(point):
     """PCE at the rail's rest: the load's power scaled from the window's rail to the rest
     that the search inferred.
 
-    This is the correction for the rail's drift over the window. Counting the capacitor's
-    power as output instead is right only where all of that current would reach the load
-    at rest; on a clamped rail the clamp takes it, and a run settling at 0.7 mV with the
-    capacitor discharging at 8 uA read a PCE of -68 %.
+    The capacitor's power is never counted as output, because on a clamped rail the clamp,
+    not the load, takes that current at rest.
     """
     if point.rest_v is None:
         raise SearchError("the point has no inferred rest rail")

@@ -302,3 +302,15 @@ def test_discharging_run_bounds_by_the_charging_side():
         g = conductance(above, near)
         assert g == pytest.approx((38480e-9 + 400e-9) / (1.2102 - 1.2061), rel=1e-9)
     assert conductance(charging, [above, deep]) is None
+
+
+def test_rail_climbs_a_probe_step_at_a_time_above_the_knee():
+    # below the knee the chord is shallow and aims a volt past the rest, into the clamp
+    clamp = lambda v: 1e-9 * math.exp(min((v - 1.17) / 0.004, 200.0))
+    simulate = thevenin(open_per_volt=40.0, rout=200e3, rload=1e6, clamp=clamp)
+    point, history = search(simulate, 12.5e-6, amplitude=0.0707, precharge=1.15, knee_v=1.19)
+    rest = settled_rail(simulate, point.amplitude)
+    assert abs(point.rest_v - rest) <= 1e-3
+    assert all(p.precharge <= rest + 0.011 for p in history)
+    _, unlimited = search(simulate, 12.5e-6, amplitude=0.0707, precharge=1.15)
+    assert max(p.precharge for p in unlimited) > rest + 0.05
