@@ -103,7 +103,8 @@ def settle_model(folder, card, prf_dbm, rload):
         runs.append(point)
         return point
 
-    point, _ = steady.search(simulate, rf_steady.dbm_to_w(prf_dbm), amplitude, rail)
+    point, _ = steady.search(simulate, rf_steady.dbm_to_w(prf_dbm), amplitude, rail,
+                             knee_v=rf_steady.KNEE_START_V)
     return point
 
 
