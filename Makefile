@@ -50,24 +50,27 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core first, then the crossings beside the main configuration: the cold starts of
-# harvest.toml set its length, so the crossings take a share of the cores meanwhile.
+# The drawn core first, then the other three side by side: the cold starts at the extreme corners
+# (two runs of most of the CI time), the crossings and the main configuration share the cores.
 CORES := $(shell nproc)
-SIDE_CORES := $(shell echo $$(( $(CORES) > 3 ? $(CORES) * 3 / 8 : 1 )))
-MAIN_CORES := $(shell echo $$(( $(CORES) - $(SIDE_CORES) > 0 ? $(CORES) - $(SIDE_CORES) : 1 )))
+COLD_CORES := 2
+SIDE_CORES := $(shell echo $$(( $(CORES) > 5 ? 2 : 1 )))
+MAIN_CORES := $(shell echo $$(( $(CORES) - $(SIDE_CORES) - 1 > 0 ? $(CORES) - $(SIDE_CORES) - 1 : 1 )))
 
 signoff: netlists extracted osdi
-	@test "$(sort $(RUNS))" = "signoff/core.toml signoff/crossings.toml signoff/harvest.toml" || \
+	@test "$(sort $(RUNS))" = "signoff/coldstart.toml signoff/core.toml signoff/crossings.toml signoff/harvest.toml" || \
 	  { echo "signoff: the configurations are $(RUNS), not those this target runs"; exit 1; }
 	@echo "== signoff run signoff/core.toml"
 	signoff run signoff/core.toml
-	@echo "== signoff run signoff/crossings.toml (-j $(SIDE_CORES)) beside signoff/harvest.toml (-j $(MAIN_CORES))"
+	@echo "== signoff run signoff/coldstart.toml (-j $(COLD_CORES)) and signoff/crossings.toml (-j $(SIDE_CORES)) beside signoff/harvest.toml (-j $(MAIN_CORES))"
 	@mkdir -p build
-	signoff run -j $(SIDE_CORES) signoff/crossings.toml > build/crossings.log 2>&1 & side=$$!; \
+	signoff run -j $(COLD_CORES) signoff/coldstart.toml > build/coldstart.log 2>&1 & cold=$$!; \
+	  signoff run -j $(SIDE_CORES) signoff/crossings.toml > build/crossings.log 2>&1 & side=$$!; \
 	  signoff run -j $(MAIN_CORES) signoff/harvest.toml; main=$$?; \
-	  wait $$side; crossings=$$?; \
+	  wait $$side; crossings=$$?; wait $$cold; coldstart=$$?; \
 	  echo "== signoff run signoff/crossings.toml"; cat build/crossings.log; \
-	  test $$main -eq 0 && test $$crossings -eq 0
+	  echo "== signoff run signoff/coldstart.toml"; cat build/coldstart.log; \
+	  test $$main -eq 0 && test $$crossings -eq 0 && test $$coldstart -eq 0
 
 # LAYOUT
 # Magic leaves the rhigh implants out of its GDS, so rhigh_layers.py adds them after it.
@@ -95,6 +98,7 @@ rules: layout
 # after a whole run: the README's results and the CPU table of doc/cpu.rst
 results:
 	$(PYTHON) -m harvest.results --run "$(RUN)" --config signoff/harvest.toml
+	$(PYTHON) -m harvest.results --run "$(RUN)" --table build/signoff/coldstart/spec/table.md --marker coldstart --config signoff/coldstart.toml
 	$(PYTHON) -m harvest.results --run "$(RUN)" --table build/signoff/crossings/spec/table.md --readme doc/crossings.rst --config signoff/crossings.toml
 
 cpu:

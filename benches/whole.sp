@@ -16,6 +16,9 @@ xswitch load pg 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 * rail pre-charged to 0.85 V, the rest at its operating point there
 .ic v(vrail)=0.85 v(xh.xcore.xrect.v1)=0.283 v(xh.xcore.xrect.v2)=0.567
+* Trap at 20 points a cycle read the pins' power 0.7 % low in the convergence run of rf_steady,
+* where gear damps the L-match and read it 3 % low at 40 points.
+.options method=trap reltol=1e-4
 .save v(vrail) v(pg)
 .tran 50p 6u 0 52p
 .control

@@ -6,7 +6,6 @@ from pathlib import Path
 from harvest import ngspice, pg_trim, waveform
 
 
-
 def search_code(folder):
     """The trim code that the 27 C search picks for this corner."""
     return pg_trim.search_code(folder)

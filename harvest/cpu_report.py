@@ -3,13 +3,15 @@ import re
 import sys
 from pathlib import Path
 
-ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+# ngspice's own count, and the count that a deck stopped by a condition echoes itself
+ROWS = re.compile(r"(?:No\. of Data Rows|Transient rows)\s*:\s*(\d+)")
 
 
 def folder_times(folder):
-    """Wall seconds of one run folder, from the command file's stamp to the newest file's."""
-    files = [path for path in folder.iterdir() if path.is_file()]
-    starts = [path.stat().st_mtime for path in files if path.name.endswith(".cmd")]
+    """Wall seconds of one run folder, from the command file's stamp to the newest file's, and
+    the data rows that the logs in and below it report."""
+    files = [path for path in folder.rglob("*") if path.is_file()]
+    starts = [path.stat().st_mtime for path in files if path.parent == folder and path.name.endswith(".cmd")]
     if not starts:
         raise ValueError(f"{folder} has no command file")
     end = max(path.stat().st_mtime for path in files)

@@ -201,6 +201,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words that name the run, for the README")
     parser.add_argument("--readme", default="README.md", help="the file whose marked part is written")
     parser.add_argument("--config", help="the signoff configuration whose benches name the cells of each row")
+    parser.add_argument("--marker", default="results", help="the name in the file's start and end markers")
     args = parser.parse_args(argv)
     try:
         sources = cell_sources(args.config) if args.config else None
@@ -208,7 +209,10 @@ def main(argv=None):
         print(f"{args.config}: {exc}", file=sys.stderr)
         return 1
     write = rst if args.readme.endswith(".rst") else markdown
-    start, end = (".. results start", ".. results end") if write is rst else (START, END)
+    if write is rst:
+        start, end = f".. {args.marker} start", f".. {args.marker} end"
+    else:
+        start, end = f"<!-- {args.marker} start -->", f"<!-- {args.marker} end -->"
     text = Path(args.readme).read_text()
     if text.count(start) != 1 or text.count(end) != 1:
         print(f"{args.readme} lacks the results markers", file=sys.stderr)

@@ -42,3 +42,12 @@ def test_total_sums_every_run(tmp_path):
 def test_total_of_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         cpu_report.total(tmp_path)
+
+
+def test_rows_below_the_folder_and_echoed_rows_count(tmp_path):
+    make_run(tmp_path / "startup" / "tt", 1000.0, 1020.0, [100])
+    (tmp_path / "startup" / "tt" / "trim").mkdir()
+    (tmp_path / "startup" / "tt" / "trim" / "search.log").write_text("No. of Data Rows : 351\n")
+    (tmp_path / "startup" / "tt" / "startup.log").write_text("Transient rows: 2000\n")
+    seconds, rows = cpu_report.folder_times(tmp_path / "startup" / "tt")
+    assert rows == 100 + 351 + 2000

@@ -130,20 +130,21 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 
 | Bench | Form | What it does |
 |---|---|---|
-| rf_steady | harvest/rf_steady.py | searches source level and pre-charge together until delivered power is within 1 % and the rail error that the capacitor's residual current implies is within 1 mV, then prints PCE, the rail and the match's shares |
+| rf_steady | benches/rf_steady.sp through harvest/rf_steady.py | searches source level and pre-charge together until delivered power is within 1 % and the rail error that the capacitor's residual current implies is within 1 mV, then prints PCE, the rail and the match's shares; each run is 200 RF cycles with trap at 40 points a cycle, the last 50 averaged |
 | rf_precharge | harvest/rf_steady.py | the -19 dBm search from pre-charges of 0.80 V and 1.10 V |
-| pg_trim | harvest/pg_trim.py | one mismatch sample a run: 16 codes swept at 27 C, the nearest code to 0.90 V kept, rising and falling thresholds at the corner temperature |
+| pg_trim | benches/pg_trim.sp through harvest/pg_trim.py | one mismatch sample a run: the code nearest 0.90 V found bit by bit at 27 C with the mid code swept first and last, then the rising and falling thresholds at the corner temperature |
 | ramp, ramp_slow | harvest/ramp.py | the rail ramped from 0 to 1.2 V in 10 us, or in 10 ms with holds, at the code that the 27 C search picks |
 | idle | benches/idle.sp | rail current at 1.0 V with no RF, averaged from a transient whose stages start on their resolved side |
 | clamp_iv | benches/clamp_iv.sp | the 27 C code search and then, in one deck and one mismatch draw, at 0 and 70 C: the rail swept for the current at 1.3 V and the 1 uA knee, and a 3 us transient held at 0.95 V, its stages started on their resolved side, for the current there |
 | limiter_step | benches/limiter_step.sp through harvest/coded.py | no RF, the rail fed through the rectifier's output resistance at -10 dBm and stepped up from 1.0 V with 100 pF, 1 nF and 10 nF |
 | loop | harvest/loop.py | limiter loop broken at the clamp gate by a Tian probe, fed through the rectifier's output resistance, clamp at 5 uA, 50 uA and the -10 dBm current, 100 pF and 10 nF |
 | latch_resolve | benches/latch_resolve.sp | time for a stage with no RF to leave its symmetric point from a 10 mV imbalance |
-| startup | benches/startup.sp through harvest/coded.py | -10 dBm available, empty rail, 100 pF and 1 Mohm |
+| startup | benches/startup.sp through harvest/coded.py | -10 dBm available, empty rail, 100 pF and 1 Mohm, stopped once PG has held 1 us (at tt, for pg_frac) and the rail has fallen 10 mV below its peak since reference good; signoff/coldstart.toml runs slow_cold and fast_hot beside the main configuration, without the hold |
 | whole | benches/whole.sp through harvest/coded.py | -16 dBm available, rail pre-charged to 0.85 V, load enabled by PG |
-| model | harvest/model_bench.py | the trim search; the rectifier with the rail held at 0.5, 0.8 and 1.1 V at three source levels (delivered power, rail current, the pins' R and C from the fundamental); the limiter's DC sweep with the reference running; the fit of harvest/model_fit.py into a .model card for model/harvester.va; then rf_steady's search on the transistors and on the model at -16 dBm into 100 kohm (rail and PCE) and into 30 kohm (input resistance) |
+| model | harvest/model_bench.py | the trim search; the rectifier with the rail held at 0.5, 0.8 and 1.1 V at three source levels (benches/model_rectifier.sp: delivered power, rail current, the pins' R and C from the fundamental); the limiter's DC sweep with the reference running (benches/model_limiter.sp); the fit of harvest/model_fit.py into a .model card for model/harvester.va; then rf_steady's search on the transistors and on the model (benches/model_rf.sp) at -16 dBm into 100 kohm (rail) and into 30 kohm (input resistance) |
+| model_fit | harvest/model_bench.py --fit-only | the same block runs and fit, and the model's own search at -16 dBm into 100 kohm for its PCE, without the transistors' searches |
 
-Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved with harvest/match.py at tt for -16 dBm into 100 kohm on the extracted core (commit 3337898), whose pins were 8.03 kohm in parallel with 0.189 pF in the converged rf_steady run of commit 0fd9b7e. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), and signoff/core.toml the drawn core alone.
+Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved with harvest/match.py at tt for -16 dBm into 100 kohm on the extracted core (commit 3337898), whose pins were 8.03 kohm in parallel with 0.189 pF in the converged rf_steady run of commit 0fd9b7e. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), signoff/coldstart.toml the cold start at slow_cold and fast_hot, and signoff/core.toml the drawn core alone.
 
 ## Documents
 
