@@ -65,6 +65,12 @@ Figures from the sign-off run of .ci/run on a fresh clone of commit 0f0d193, 202
 
 <!-- results end -->
 
+The cold start at slow_cold and fast_hot runs in signoff/coldstart.toml beside the main configuration, so its row stands in a table of its own.
+
+<!-- coldstart start -->
+
+<!-- coldstart end -->
+
 The drawn core (three rectifier stages with their coupling and hold caps, and the limiter) measures 478.0 by 61.2 um, 29255 um2, from the bounding box of build/core.gds (core.area_um2 of `signoff run signoff/core.toml` in the same run). doc/core_layout.png shows it.
 
 ## Set-up and use
@@ -90,7 +96,7 @@ These need the following on PATH, the IHP SG13G2 PDK under `$PDK_ROOT`, and `$PY
 | python3 with numpy, scipy, pytest and matplotlib | the benches' scripts, the model fit, the summaries and the tests; Python 3.11 or later, for tomllib | Python 3.11.7, numpy 2.4.6, scipy 1.17.1, pytest 9.2.0, matplotlib 3.11.2 |
 | make, patch, git, rsync | the build and the sign-off; signoff applies the planted faults with patch | GNU Make 4.4.1, GNU patch 2.8, git 2.47.3, rsync 3.5.0 |
 
-`.ci/run` installs make, patch, git and rsync with apt where they are missing, and the four Python packages with pip. It checks that ngspice, xschem, signoff and OpenVAF are on PATH and then calls `make test`. Magic, KLayout and the PDK are not checked there, so they must be installed beforehand.
+`.ci/run` installs make, patch, git and rsync with apt where they are missing, and the four Python packages with pip. It checks that ngspice, xschem, Magic, signoff and OpenVAF are on PATH, that `$PYTHON_EXE` imports KLayout's module and that the PDK is under `$PDK_ROOT`, and then calls `make test`. These tools are not installed by it, so they must be there beforehand.
 
 `make` prints the run's conditions, the source of each block (the core from its extraction, bias and pgood from their schematics, as signoff/harvest.toml sets them), and each figure in words with its unit. A figure that a row reads at exactly these conditions and at tt also shows the row's limit and whether signoff judged it met. Rows set at other conditions are left out, because signoff sim judges them at this run's conditions too. match_delivered_share prints missed, because with coils of Q 30 no low-pass L-match delivers the 90 % of the available power at the pins that the row asks, and the row stands in signoff/pending as out of reach. signoff sim exits with status 1 for that row, which the summary says, and `make` exits 0 once the run has printed its figures. signoff sim's whole output stays in build/make_run.log.
 
