@@ -35,7 +35,7 @@ let steps = 0
 let decided = 0
 if tpg < 29.9u
   let gap = v(xh.good) - 0.5 * v(vrail)
-  meas tran tgood when gap=0 rise=1
+  meas tran tgood when gap=0 rise=last
 end
 while decided = 0
   let tnow = time[length(time) - 1]

@@ -115,6 +115,39 @@ extracted core of commit 81af232 gave 57.8 % at -16 dBm into 100 kohm and 11.6 %
 1 Mohm.
 
 
+Gear damped the L-match
+~~~~~~~~~~~~~~~~~~~~~~~
+
+One rf_steady deck at a fixed source level and pre-charge, the settled point of -16 dBm into 100
+kohm, read the pins' power 2.96 % low with gear at 40 points a cycle against trap at 160
+points, and PCE 1.70 points high. At -10 dBm into 1 Mohm it read the power 2.07 % low. Gear
+damps the L-match's resonance. Trap at 40 points over 200 cycles, the last 50 averaged, came
+within 0.10 % and 0.34 % of the power, 0.06 and 0.004 points of PCE and 0.012 and 0.003 mV of
+rail, in 27 s and 25 s a run against 46 s and 54 s (harvest/convergence.py at tt on the
+extracted core, commit d869376). rf_steady and the model bench now use trap at 40 points, and
+startup and whole use trap at their 20 points a cycle, where it read the power 0.70 % low.
+
+Rail error read on the chord into the clamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt, -16 dBm into 100 kohm the search settled at a pre-charge of 1.20312 V with an implied
+rail error of 0.045 mV, read on the chord to a run at 1.22 V inside the clamp (signoff sim
+rf_steady at tt, commit 83b76c6). Near the knee the capacitor current is concave in the
+pre-charge, so that chord understates the distance to the rest, and the chord from the
+charging run 16.9 mV below put the rest millivolts higher. The rail error now takes the chord
+to the nearest charging run below, or the bracket where that is tighter (commit d869376), and
+the row settled in 5 runs at 1.20284 V within 0.387 mV (signoff sim rf_steady at tt, same commit).
+
+Search stepped deep into the clamp from below the knee
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt, -19 dBm into 1 Mohm the chord between two runs below the knee (0.106 mS) sent the fifth
+run from 1.200 V to 1.253 V, where the clamp sank 427 uA with its gate set by the pre-charge
+(signoff sim rf_steady at tt, commit d869376). Above 1.19 V the rail now climbs at most 10 mV a
+run, and a bracket whose end stays for two runs is bisected (commit 10693c6). The row then
+settled in 5 runs at 1.20461 V (signoff sim rf_steady at tt, same commit).
+
+
 Rectifier latches and bench operating points
 --------------------------------------------
 
