@@ -232,11 +232,10 @@ def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high
     if g is not None:
         step = point.cap_current_a / g
     else:
-        # no slope near the target yet: the load's own conductance twice over, never less
-        # than a probe step, so that the next run gives a slope, and never more upwards,
-        # because a run deep in the clamp gives the bracket a far end that it creeps from
+        # no slope near the target yet: the load's own conductance twice over, and never
+        # less than a probe step, so that the next run gives a slope
         step = point.current_error() * point.precharge / 2
-        if abs(step) < probe_v or step > 0:
+        if abs(step) < probe_v:
             step = math.copysign(probe_v, point.cap_current_a)
     if step <= 0 and not any(p.cap_current_a > 0 for p in usable):
         # a chord between discharging runs understates the distance to the rest, so the
