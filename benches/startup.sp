@@ -23,7 +23,8 @@ cstore vrail 0 100p
 .control
 * STOP RULE
 * The RF transient costs minutes a microsecond, so the run stops once its figures are
-* decided: PG high for hold_us, and the rail 10 mV below its peak since reference good.
+* decided: PG high for hold_us, and the rail past its peak since reference good, either 10 mV
+* below it or a microsecond without a higher point.
 * Without PG it runs to 30 us and prints pg_frac and the peak of what it ran.
 let hold = hold_cs * 1u
 stop when v(pg) > 0.5
@@ -50,7 +51,14 @@ while decided = 0
     let tnow = time[length(time) - 1]
     meas tran peak max v(vrail) from=$&tgood to=$&tnow
     let rail_now = v(vrail)[length(time) - 1]
-    if (tnow >= tpg + hold) & (rail_now < peak - 0.01)
+    let tsplit = tnow - 1u
+    let recent = peak
+    let earlier = -1
+    if tsplit > tgood
+      meas tran recent max v(vrail) from=$&tsplit to=$&tnow
+      meas tran earlier max v(vrail) from=$&tgood to=$&tsplit
+    end
+    if (tnow >= tpg + hold) & ((rail_now < peak - 0.01) | (recent < earlier))
       let decided = 1
     end
     if steps >= 150

@@ -451,3 +451,27 @@ file build/extracted/core_sim.spice" (by-hand signoff sim in a folder with no ex
 where it ran it printed signoff's judgement of rows set at other conditions. ``make`` now builds
 the drawn core and the model first and prints only its own figures (by-hand ``make`` of commit
 0f0d193: PCE 57.845 % and a 1.2031 V rail at tt, -16 dBm into 100 kohm).
+
+
+CI time
+-------
+
+Cold start behind the searches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the fresh-clone CI run of commit 0f0d193 the cold start at slow_cold began at about 2570 s
+and ran 2626 s, so it set CI's 5419 s. signoff starts a configuration's runs in the order of
+its rows, the locked ones first, and startup_rail_max came after the searches. slow_cold and
+fast_hot now run in signoff/coldstart.toml, beside the main configuration, and stop at PG once
+the rail has fallen 10 mV below its peak (commit d9359d0). With trap at 20 points a cycle the
+slow_cold run took 1682 s among eight other runs on the 8 cores, PG rose at 13.19 us and the
+rail peaked at 2.3977 V, against 2.391 V with gear (signoff sim startup at slow_cold, commit
+d9359d0).
+
+Cold start's points counted from the trim search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+doc/cpu.rst gave the cold start 467 ms a point from the CI run of commit 0f0d193, but its
+transient ends at a stop condition and prints no row count, so the 5616 rows counted there were
+the trim search's. The deck now echoes its own count, and harvest/cpu_report.py reads it with
+the counts of the logs below the run's folder (commit d9359d0).
