@@ -102,8 +102,8 @@ results:
 	$(PYTHON) -m harvest.results --run "$(RUN)" --table build/signoff/crossings/spec/table.md --readme doc/crossings.rst --config signoff/crossings.toml
 
 cpu:
-	$(PYTHON) -m harvest.cpu_report --corner slow_cold
-	$(PYTHON) -m harvest.cpu_report --corner tt
+	@for corner in slow_cold tt fast_hot; do echo "== $$corner"; $(PYTHON) -m harvest.cpu_report --rst --corner $$corner || exit 1; done
+	@for corner in slow_cold fast_hot; do echo "== coldstart $$corner"; $(PYTHON) -m harvest.cpu_report --rst --corner $$corner --spec build/signoff/coldstart/spec || exit 1; done
 	@for config in $(RUNS); do $(PYTHON) -m harvest.cpu_report --total --spec build/signoff/$$(basename $$config .toml)/spec || exit 1; done
 
 clean:

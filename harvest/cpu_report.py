@@ -22,8 +22,11 @@ def folder_times(folder):
     return end - min(starts), rows
 
 
-def report(spec, corner):
-    lines = ["| Bench | Runs | Seconds a run | Points a run | Milliseconds a point |", "|---|---|---|---|---|"]
+HEADER = ("Bench", "Runs", "Seconds a run", "Points a run", "Milliseconds a point")
+
+
+def report_rows(spec, corner):
+    rows = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         runs = sorted(path for path in bench.iterdir() if path.is_dir() and path.name.startswith(corner))
         if not runs:
@@ -32,7 +35,22 @@ def report(spec, corner):
         seconds = sum(t for t, _ in times) / len(times)
         points = sum(r for _, r in times) / len(times)
         per_point = f"{1e3 * seconds / points:.2f}" if points else "n/a"
-        lines.append(f"| {bench.name} | {len(runs)} | {seconds:.0f} | {points:.0f} | {per_point} |")
+        rows.append((bench.name, str(len(runs)), f"{seconds:.0f}", f"{points:.0f}", per_point))
+    return rows
+
+
+def report(spec, corner):
+    lines = ["| " + " | ".join(HEADER) + " |", "|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in report_rows(spec, corner)]
+    return "\n".join(lines)
+
+
+def report_rst(spec, corner):
+    """The same table as an RST list-table, for doc/cpu.rst."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [HEADER] + report_rows(spec, corner):
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines)
 
 
@@ -56,6 +74,7 @@ def main(argv=None):
     parser.add_argument("--spec", default="build/signoff/harvest/spec")
     parser.add_argument("--corner", default="slow_cold")
     parser.add_argument("--total", action="store_true", help="sum the core time of every run")
+    parser.add_argument("--rst", action="store_true", help="write the table as an RST list-table")
     args = parser.parse_args(argv)
     spec = Path(args.spec)
     if not spec.is_dir():
@@ -65,7 +84,7 @@ def main(argv=None):
         seconds, runs = total(spec)
         print(f"{spec}: {runs} runs, {seconds:.0f} core seconds")
         return 0
-    print(report(spec, args.corner))
+    print(report_rst(spec, args.corner) if args.rst else report(spec, args.corner))
     return 0
 
 

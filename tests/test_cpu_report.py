@@ -51,3 +51,10 @@ def test_rows_below_the_folder_and_echoed_rows_count(tmp_path):
     (tmp_path / "startup" / "tt" / "startup.log").write_text("Transient rows: 2000\n")
     seconds, rows = cpu_report.folder_times(tmp_path / "startup" / "tt")
     assert rows == 100 + 351 + 2000
+
+
+def test_rst_table_holds_the_same_row(tmp_path):
+    make_run(tmp_path / "idle" / "slow_cold", 1000.0, 1010.0, [400, 600])
+    text = cpu_report.report_rst(tmp_path, "slow_cold")
+    assert text.startswith(".. list-table::")
+    assert "   * - idle\n     - 1\n     - 10\n     - 1000\n     - 10.00" in text
