@@ -70,7 +70,7 @@ foreach weight 8 4 2 1 0 -1
     alter rtrim{$bit}l = $&strap
   end
   if sweep
-    dc vsupply 0.55 1.25 0.001
+    dc vsupply 0.55 1.25 0.002
     let pg_mid = v(pg) - 0.5 * v(vrail)
     let vrise = -1
     meas dc vrise find v(vrail) when pg_mid=0 rise=1

@@ -13,8 +13,8 @@ cstore store 0 1n
 
 .param period={1 / rf_freq}
 .param points=40
-.param cycles=200
-.param measured=50
+.param cycles=120
+.param measured=40
 .options method=trap reltol=1e-4
 .save v(rfp) v(rfn) i(vsense_p) i(vsense_n) v(vrail) i(vstore) v(port_p) v(port_n) i(vfeed_p) i(vfeed_n)
 .tran {period / points} {cycles * period} {(cycles - measured) * period} {period / points}

@@ -8,10 +8,11 @@ from harvest import coded, ngspice, steady, waveform
 
 FREQUENCY = 953e6
 PERIOD = 1.0 / FREQUENCY
-# Chosen by the convergence run recorded in doc/failures.rst: gear damps the L-match and read
-# the pins 3 % low at 40 points a cycle, where trap came within 0.13 % of trap at 160 points.
-CYCLES = 200
-MEASURED = 50
+# Chosen by the convergence runs recorded in doc/failures.rst: gear damps the L-match and read
+# the pins 3 % low at 40 points a cycle, where trap came within 0.35 % of trap at 160 points
+# over 300 cycles, and 120 cycles with the last 40 averaged within 0.04 points of PCE.
+CYCLES = 120
+MEASURED = 40
 POINTS_PER_CYCLE = 40
 METHOD = "trap"
 SETTINGS = (CYCLES, MEASURED, POINTS_PER_CYCLE, METHOD)

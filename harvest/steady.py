@@ -214,11 +214,15 @@ def _next_rail(history, near, target_w, power_window, step_v, probe_v, low, high
     point = history[-1]
     # points within a looser window bound the bracket only where the near ones do not
     loose = [p for p in history if abs(p.power_error(target_w)) <= 4 * power_window]
-    for usable in (near, loose):
+    # and a loose run bounds it only where the target power could not flip its capacitor
+    # current, which moves at most by the change in delivered power over the rail
+    bounding = [p for p in loose if p in near
+                or abs(p.cap_current_a) > abs(p.power_error(target_w)) * p.delivered_w / p.rail_v]
+    for usable in (near, bounding):
         bracket = _bracket(usable, history)
         if bracket is None:
             continue
-        if usable is loose and abs(bracket - point.precharge) < 1e-5:
+        if usable is bounding and abs(bracket - point.precharge) < 1e-5:
             # a loose point can pin the bracket onto the last pre-charge, where no near run
             # gives a slope or a bound, so the rail steps off it instead
             break

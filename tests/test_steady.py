@@ -314,3 +314,18 @@ def test_rail_climbs_a_probe_step_at_a_time_above_the_knee():
     assert all(p.precharge <= rest + 0.011 for p in history)
     _, unlimited = search(simulate, 12.5e-6, amplitude=0.0707, precharge=1.15)
     assert max(p.precharge for p in unlimited) > rest + 0.05
+
+
+def test_weak_loose_run_does_not_bound_the_bracket():
+    # three runs of the search at slow_cold, -16 dBm into 100 kohm (signoff sim rf_steady at
+    # slow_cold, commit 17961f5): the first, 9 % short of the target power, discharged at
+    # 164 nA, which the target power reverses, and it pinned the next runs against 1.19 V
+    from harvest.steady import _next_rail
+
+    target = 25.12e-6
+    first = Point(0.12338, 1.1900, 22.871e-6, -163.56e-9, 11899.34e-9, 1.416e-6, 1.1899)
+    second = Point(0.12931, 1.1775, 26.404e-6, 1831.48e-9, 11776.27e-9, 1.387e-6, 1.1776)
+    third = Point(0.12722, 1.1887, 25.120e-6, 1036.20e-9, 11888.00e-9, 1.413e-6, 1.1888)
+    history = [first, second, third]
+    nxt = _next_rail(history, [third], target, 0.05, 0.15, 0.01, 0.05, 1.6, 1.19)
+    assert nxt >= 1.19 + 0.005
