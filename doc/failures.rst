@@ -124,8 +124,11 @@ points, and PCE 1.70 points high. At -10 dBm into 1 Mohm it read the power 2.07 
 damps the L-match's resonance. Trap at 40 points over 200 cycles, the last 50 averaged, came
 within 0.10 % and 0.34 % of the power, 0.06 and 0.004 points of PCE and 0.012 and 0.003 mV of
 rail, in 27 s and 25 s a run against 46 s and 54 s (harvest/convergence.py at tt on the
-extracted core, commit d869376). rf_steady and the model bench now use trap at 40 points, and
-startup and whole use trap at their 20 points a cycle, where it read the power 0.70 % low.
+extracted core, commit d869376). A second run at the same points put 120 cycles with the last
+40 averaged within 0.04 points of PCE and 0.07 mV of rail of the reference (harvest/convergence.py
+at tt, commit 17961f5). rf_steady and the model's own runs now use trap at 40 points over 120
+cycles, and startup and whole use trap at their 20 points a cycle, where it read the power
+0.70 % low.
 
 Rail error read on the chord into the clamp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -467,6 +470,16 @@ the rail has fallen 10 mV below its peak (commit d9359d0). With trap at 20 point
 slow_cold run took 1682 s among eight other runs on the 8 cores, PG rose at 13.19 us and the
 rail peaked at 2.3977 V, against 2.391 V with gear (signoff sim startup at slow_cold, commit
 d9359d0).
+
+Cold start at tt stopped before its peak
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cold start at tt stopped 1 us after PG and read 2.12 V (fresh-clone CI run of commit
+0f0d193). Held until the rail had passed its peak since reference good, the rail went on
+rising after PG at 8.23 us to 2.1962 V at 13.48 us (fresh-clone CI run of commit d2c19f8),
+because the limiter cannot pull it down once the reference runs (see "Clamp gate lifted slowly
+after a late reference good"), so the old figure was not the peak. The run now ends a microsecond after the last peak or 10 mV below it,
+whichever comes first (commit d2c19f8), and took 2023 s.
 
 Cold start's points counted from the trim search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
