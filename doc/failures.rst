@@ -436,6 +436,17 @@ match then passed 49.7 % of the available power out of the port and 27.6 % to th
 core (commit 3337898), and the fresh-clone CI run of commit 0f0d193 gave 99.577 % and 64.457 %
 (match_delivered_share).
 
+Model's own runs cut to the transistors' length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With rf_steady at 120 cycles, the model's own searches at the same length put its input
+resistance at slow_cold 11.16 % off the transistors' at 30 kohm and its rail 1.08 % off at 100
+kohm, against 1.71 % and 0.003 % at 200 cycles (fresh-clone CI runs of commits 3408bbc and
+d2c19f8, with the same fitted card). The model's power lag starts at zero with the match far
+off, so the model settles over about 150 cycles. Its runs cost under a second, so they now run
+400 cycles with the last 100 averaged, and the same card then gave 1.87 % and 0.09 % (by-hand
+search on the model with the card of the CI run of commit 3408bbc).
+
 Model fit started from the powers grouped by their median
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -16,6 +16,9 @@ MAIN = (-16.0, 100e3)                 # the locked row's point
 INPUT = (-16.0, 30e3)                 # the input resistance's point
 IDLE_AT_V = 1.0
 BLOCK_SETTINGS = (300, 200, 40, "trap")    # the held-rail runs settle slowly at -22 dBm
+# The model's power lag starts at zero and the match mismatched, so its own runs settle over
+# about 150 cycles, where the transistors' settle within 80; they cost well under a second.
+MODEL_SETTINGS = (400, 100, 40, "trap")
 
 
 def pins(time, vp, ip, vn, inn, measured=None):
@@ -89,7 +92,7 @@ def write_csv(path, columns, rows):
 def settle_model(folder, card, prf_dbm, rload):
     """rf_steady's search on the model; the converged point, or raise."""
     amplitude, rail = rf_steady.starting_point(prf_dbm, rload)
-    cycles, measured, points, method = rf_steady.SETTINGS
+    cycles, measured, points, method = MODEL_SETTINGS
     runs = []
 
     def simulate(amplitude, precharge):
@@ -98,7 +101,7 @@ def settle_model(folder, card, prf_dbm, rload):
                   "cycles": cycles, "measured": measured}
         path = ngspice.run_template("benches/model_rf.sp", values, folder, name, rf_steady.DATA,
                                     lines=card.splitlines(), method=method)
-        point = steady.Point(amplitude, precharge, *rf_steady.measure(path, rload))
+        point = steady.Point(amplitude, precharge, *rf_steady.measure(path, rload, MODEL_SETTINGS))
         point.data = f"{name}.dat"
         runs.append(point)
         return point
@@ -108,10 +111,10 @@ def settle_model(folder, card, prf_dbm, rload):
     return point
 
 
-def pin_resistance(path):
+def pin_resistance(path, measured=rf_steady.MEASURED):
     time, columns = ngspice.read_wrdata(path, 10)
     vp, ip, vn, inn = columns[:4]
-    return pins(time, vp, ip, vn, inn, rf_steady.MEASURED)[1]
+    return pins(time, vp, ip, vn, inn, measured)[1]
 
 
 def fitted_card(folder, code):
@@ -149,7 +152,7 @@ def compare(folder, card, code):
     }
     point, tr_folder, model, model_folder = results["input"]
     rin_tr = pin_resistance(tr_folder / point.data)
-    rin_model = pin_resistance(model_folder / model.data)
+    rin_model = pin_resistance(model_folder / model.data, MODEL_SETTINGS[1])
     figures.update(rin_transistors_ohm=rin_tr, rin_model_ohm=rin_model,
                    rin_error_pct=100 * abs(rin_model / rin_tr - 1))
     return figures
