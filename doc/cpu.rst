@@ -2,24 +2,100 @@ CPU time
 ========
 
 The figures below come from the run folders of the sign-off run that ``.ci/run`` made on a
-fresh clone of commit 0f0d193 on 2026-12-26, on an 8-core machine, read by ``make cpu``
+fresh clone of commit 512409a on 2026-12-26, on an 8-core machine, read by ``make cpu``
 (harvest/cpu_report.py). A run's time is taken from the file stamps of its folder, from the
-command file to the newest file, and its points are the data rows that ngspice reported in
-that folder's logs. rf_precharge keeps its logs one folder lower, so its points are not
-counted; the model bench keeps its block runs in folders below its own, so its points are
-not counted either. The core is simulated from its extraction with parallel fingers merged,
-and bias and pgood from their schematics.
+command file to the newest file below it. Its points are the data rows that ngspice reported in
+the logs in and below that folder, and the cold start, whose transient ends at a stop condition
+and prints no count of its own, echoes its row count itself. rf_steady and the model's runs save
+only their measured window, so their milliseconds a point overstate what a computed point costs.
+The core is simulated from its extraction with parallel fingers merged, and bias and pgood from
+their schematics.
 
-The whole CI run took 5419 s. harvest.toml's benches took 22671 core-seconds in
-167 runs, crossings.toml's 7590 in 355 runs and
-core.toml's 6, so 8.4 core-hours in all, against an aim of 30 minutes and
-3 core-hours. This is open and stands in signoff/pending (ci_cpu). signoff starts the runs in
-the order of the rows that read them, the locked table's rows first, so the cold starts begin
-after the first searches, and the one at slow_cold ran 2626 s. ramp_slow at fast_hot ran
-869 s, and the model bench, whose block runs and two searches on the transistors run
-one after another, ran 1044 s at slow_cold. The crossings' 20 mismatch samples at each of eight
-crossings (pg_trim and clamp_iv) take most of crossings.toml's time, on the three cores that
-the Makefile gives them beside harvest.toml.
+The whole CI run took 2498 s. harvest.toml's benches took 11320 core-seconds in 165
+runs, crossings.toml's 4121 in 355 runs, coldstart.toml's 3998 in 5 runs and
+core.toml's 4, so 5.4 core-hours in all. CI is within the 45 minutes that the plan sets
+on 8 cores, but not within its 4 core-hours, nor the specification's 30 minutes, and a 2-core
+machine would need about 2.7 hours, so ci_cpu stays in signoff/pending. The Makefile runs
+core.toml first and then the other three side by side, harvest.toml on five cores, crossings.toml
+and coldstart.toml on two each. The cold start at tt (2035 s) is the last run to end,
+because signoff starts it after the searches of the locked rows that stand before
+main_cold_start.
+
+What the changes did
+--------------------
+
+Seconds a run at slow_cold, against the fresh-clone CI run of commit 0f0d193 (doc/cpu.rst as
+it stood then):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - What changed
+   * - rf_steady
+     - 498
+     - 144
+     - trap over 120 cycles, a search from below the knee (4 to 9 runs)
+   * - pg_trim
+     - 22
+     - 10
+     - the code found bit by bit, 8 sweeps a sample instead of 20
+   * - clamp_iv
+     - 12
+     - 8
+     - code search on 2 mV steps
+   * - startup
+     - 2626
+     - 1901
+     - trap, stopped at PG once the rail has passed its peak, in coldstart.toml
+   * - whole
+     - 902
+     - 661
+     - trap at 20 points a cycle
+   * - model
+     - 1044
+     - 773
+     - trap, the transistors' searches shorter
+   * - model_fit
+     - none
+     - 466
+     - new, block runs, fit and the model's own PCE
+   * - ramp_slow
+     - 28
+     - 19
+     - in coldstart.toml; at fast_hot it ran 1062 s
+   * - limiter_step
+     - 105
+     - 101
+     - none
+
+The figures that moved, worst over the corners in the README's table, against the same run of
+commit 0f0d193:
+
+- PCE at -16 dBm into 100 kohm: 57.788 % at slow_cold became 57.585 % at tt, and the stretch
+  row's 57.845 % at tt became 57.585 %. Gear had read the pins' power 3 % low and the search
+  had stopped on a chord into the clamp (Design failures, "Gear damped the L-match" and "Rail
+  error read on the chord into the clamp").
+- Rail at -19 dBm into 1 Mohm: 1.2036 V became 1.2045 V, and at -22 dBm 1.2021 V became 1.2027 V,
+  for the same two reasons. The spread of the -19 dBm search from two pre-charges fell from
+  1.602 mV to 0.771 mV.
+- The match's shares: 99.577 % out of the port became 99.994 %, and 64.457 % at the pins became
+  65.955 %.
+- The cold start: 2.391 V at slow_cold became 2.3977 V, and at tt the peak is 2.1962 V at 13.48
+  us where the run had stopped at 2.12 V (Design failures, "Cold start at tt stopped before its
+  peak").
+- whole's highest rail: 1.1201 V at slow_cold became 1.1311 V.
+- The model: its rail error at most 0.3238 % (was 0.385 %), its own PCE at least 57.331 % (was
+  57.489 %), its input resistance within 3.711 % (was 3.6922 %).
+
+- The search's own rows moved within their limits. The worst delivered-power error is 0.3119 %
+  (was 0.9475 %) and the worst implied rail error 0.9571 mV at tt, -16 dBm into 100 kohm (was
+  0.8933 mV), because the rail error is now bounded from the charging side.
+- The crossings' rail at -10 dBm into 1 Mohm: 1.2269 V at ss_bcs_hot became 1.2264 V.
+
+Every other row of the three tables read the same worst figure.
 
 Slow and cold
 -------------
@@ -34,59 +110,54 @@ Slow and cold
      - Milliseconds a point
    * - clamp_iv
      - 20
-     - 12
-     - 4245
-     - 2.80
+     - 8
+     - 2144
+     - 3.59
    * - idle
      - 1
-     - 5
+     - 6
      - 2008
-     - 2.36
+     - 2.90
    * - limiter_step
      - 3
-     - 105
-     - 45665
-     - 2.30
+     - 101
+     - 41453
+     - 2.43
    * - loop
      - 1
-     - 34
-     - 5106
-     - 6.61
+     - 18
+     - 6510
+     - 2.82
    * - model
      - 1
-     - 1044
-     - 0
-     - n/a
+     - 773
+     - 147122
+     - 5.25
+   * - model_fit
+     - 1
+     - 466
+     - 93499
+     - 4.98
    * - pg_trim
      - 21
-     - 22
-     - 7020
-     - 3.19
+     - 10
+     - 2875
+     - 3.62
    * - ramp
      - 1
-     - 28
-     - 7674
-     - 3.58
-   * - ramp_slow
-     - 1
-     - 28
-     - 11446
-     - 2.41
+     - 13
+     - 3462
+     - 3.72
    * - rf_steady
      - 4
-     - 498
-     - 84878
-     - 5.87
-   * - startup
-     - 1
-     - 2626
-     - 5616
-     - 467.63
+     - 144
+     - 13812
+     - 10.39
    * - whole
      - 1
-     - 902
-     - 205780
-     - 4.38
+     - 661
+     - 137211
+     - 4.81
 
 Typical
 -------
@@ -101,64 +172,64 @@ Typical
      - Milliseconds a point
    * - clamp_iv
      - 20
-     - 12
-     - 4245
-     - 2.78
+     - 8
+     - 2144
+     - 3.68
    * - idle
      - 1
-     - 6
+     - 5
      - 2008
-     - 3.10
+     - 2.65
    * - limiter_step
      - 3
-     - 98
-     - 45666
-     - 2.15
+     - 109
+     - 41454
+     - 2.63
    * - loop
      - 1
-     - 42
-     - 5106
-     - 8.24
+     - 29
+     - 6510
+     - 4.48
    * - model
      - 1
-     - 910
-     - 0
-     - n/a
+     - 620
+     - 133515
+     - 4.64
+   * - model_fit
+     - 1
+     - 467
+     - 93499
+     - 5.00
    * - pg_trim
      - 21
-     - 24
-     - 7020
-     - 3.49
+     - 11
+     - 2875
+     - 3.88
    * - ramp
      - 1
-     - 25
-     - 7669
-     - 3.20
-   * - ramp_slow
-     - 1
-     - 28
-     - 11452
-     - 2.45
+     - 13
+     - 3457
+     - 3.85
    * - rf_precharge
      - 1
-     - 1193
-     - 0
-     - n/a
+     - 318
+     - 31823
+     - 10.00
    * - rf_steady
      - 4
-     - 472
-     - 80560
-     - 5.86
+     - 90
+     - 9009
+     - 9.97
    * - startup
      - 1
-     - 1735
-     - 5616
-     - 308.98
+     - 2035
+     - 371878
+     - 5.47
    * - whole
      - 1
-     - 880
-     - 207120
-     - 4.25
+     - 671
+     - 138186
+     - 4.86
 
 Fast and hot
 ------------
@@ -173,65 +244,124 @@ Fast and hot
      - Milliseconds a point
    * - clamp_iv
      - 20
-     - 12
-     - 4245
-     - 2.92
+     - 10
+     - 2144
+     - 4.44
    * - idle
      - 1
-     - 5
+     - 7
      - 2026
-     - 2.40
+     - 3.23
    * - latch_resolve
      - 1
-     - 7
+     - 8
      - 4032
-     - 1.73
+     - 2.04
    * - limiter_step
      - 3
-     - 93
-     - 45664
-     - 2.05
+     - 86
+     - 41452
+     - 2.07
    * - loop
      - 1
-     - 28
-     - 5106
-     - 5.40
+     - 15
+     - 6510
+     - 2.38
    * - model
      - 1
-     - 1082
-     - 0
-     - n/a
+     - 652
+     - 129514
+     - 5.03
+   * - model_fit
+     - 1
+     - 416
+     - 93499
+     - 4.45
    * - pg_trim
      - 21
-     - 27
-     - 7020
-     - 3.78
+     - 11
+     - 2875
+     - 3.96
    * - ramp
      - 1
-     - 25
-     - 7680
-     - 3.24
-   * - ramp_slow
-     - 1
-     - 869
-     - 33219
-     - 26.15
+     - 10
+     - 3468
+     - 3.02
    * - rf_steady
      - 4
-     - 559
-     - 95101
-     - 5.88
-   * - startup
-     - 1
-     - 1007
-     - 5616
-     - 179.29
+     - 107
+     - 10610
+     - 10.10
    * - whole
      - 1
-     - 894
-     - 206688
-     - 4.33
+     - 673
+     - 137279
+     - 4.91
 
-An rf_steady run is one search, four to twenty transients of 300 RF cycles at 40 points a
-cycle. pg_trim runs once for every mismatch sample (20 at each corner) and once more without
-mismatch for the hysteresis row; each run is 50 DC sweeps of 701 points.
+coldstart.toml
+--------------
+
+slow_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Points a run
+     - Milliseconds a point
+   * - ramp_slow
+     - 1
+     - 19
+     - 7234
+     - 2.58
+   * - startup
+     - 1
+     - 1901
+     - 344019
+     - 5.53
+
+fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Points a run
+     - Milliseconds a point
+   * - ramp_slow
+     - 1
+     - 1062
+     - 29007
+     - 36.61
+   * - startup
+     - 1
+     - 996
+     - 192422
+     - 5.17
+
+tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds a run
+     - Points a run
+     - Milliseconds a point
+   * - ramp_slow
+     - 1
+     - 21
+     - 7240
+     - 2.86
+
+An rf_steady run is one search, four to nine transients of 120 RF cycles at 40 points a cycle
+with the trim search before them. pg_trim runs once for every mismatch sample (20 at each
+corner) and once more without mismatch for the hysteresis and span rows; a sample sweeps 8 or
+9 codes and the nominal run 12 or 13, each of 351 points. ramp_slow at fast_hot costs 37 ms a
+point against 2.6 ms at the other corners, because ngspice cuts its steps as the rail nears the
+knee from 10 ms on (Design failures, "ramp_slow past its time-out"); it is not mended here.

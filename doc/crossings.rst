@@ -61,7 +61,7 @@ bench held the stages resolved and the limiter's bias mirror was cut (doc/failur
      - Status
    * - Rail at -10 dBm into 1 Mohm (clamped), the specification's limit
      - at most 1.3
-     - 1.2269
+     - 1.2264
      - V
      - ss_bcs_hot prf_dbm=-10 rload=1000000
      - core extracted, bias and pgood schematic
@@ -144,6 +144,6 @@ bench held the stages resolved and the limiter's bias mirror was cut (doc/failur
      - core extracted, bias and pgood schematic
      - met
 
-Figures from the same run of commit 0f0d193 (signoff run signoff/crossings.toml).
+Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI).
 
 .. results end

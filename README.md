@@ -1,6 +1,6 @@
 # wellspring-harvest
 
-wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.391 V at slow_cold, -10 dBm available into 100 pF, in the fresh-clone CI run of commit 0f0d193), which stands open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
+wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.3977 V at slow_cold, -10 dBm available into 100 pF, in the fresh-clone CI run of commit 512409a), which stands open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
 
 ```
  50 ohm port   L-match (board)         core (drawn)                         housekeeping
@@ -19,11 +19,11 @@ Every row of the specification and the project's own rows, as the last whole sig
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| PCE at -16 dBm delivered into 100 kohm | at least 35 | 57.788 | % | slow_cold prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
-| Rail at -19 dBm into 1 Mohm | at least 0.95 | 1.2036 | V | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
-| Rail at -10 dBm into 1 Mohm (clamped) | at most 1.3 | 1.2207 | V | fast_hot prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
-| PCE at -16 dBm into 100 kohm, stretch | at least 45 | 57.845 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met (stretch) |
-| Rail at -22 dBm into 1 Mohm, stretch | at least 0.8 | 1.2021 | V | tt prf_dbm=-22 rload=1000000 | core extracted, bias and pgood schematic | met (stretch) |
+| PCE at -16 dBm delivered into 100 kohm | at least 35 | 57.585 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Rail at -19 dBm into 1 Mohm | at least 0.95 | 1.2045 | V | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Rail at -10 dBm into 1 Mohm (clamped) | at most 1.3 | 1.2206 | V | fast_hot prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
+| PCE at -16 dBm into 100 kohm, stretch | at least 45 | 57.585 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met (stretch) |
+| Rail at -22 dBm into 1 Mohm, stretch | at least 0.8 | 1.2027 | V | tt prf_dbm=-22 rload=1000000 | core extracted, bias and pgood schematic | met (stretch) |
 | Power-good rising threshold after trim, over corners and mismatch | at least 0.85, at most 0.95 | 0.929 | V | fast_hot sample 9 | core extracted, bias and pgood schematic | met |
 | Power-good rising threshold before trim, mean and 3 sigma (reported) | no limit | 0.82896 | V | tt, 3sigma of 20 samples | core extracted, bias and pgood schematic | measured (stretch) |
 | Power-good hysteresis | at least 50, at most 120 | 82 | mV | fast_hot | core extracted, bias and pgood schematic | met |
@@ -34,40 +34,46 @@ Every row of the specification and the project's own rows, as the last whole sig
 | Whole front end from an empty rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | tt | core extracted, bias and pgood schematic | met |
 | Whole front end from a pre-charged rail: power-good asserted (PG over rail) | at least 0.9 | 1 |  | fast_hot | core extracted, bias and pgood schematic | met |
 | Shunt limiter loop phase margin while clamping | at least 45 | 45.45 | deg | fast_hot | core extracted, bias and pgood schematic | met |
-| Verilog-A model against transistors, rail at -16 dBm | at most 5 | 0.385 | % | fast_hot | core extracted, bias and pgood schematic | met |
-| Delivered power against its target, -16 dBm into 100 kohm | at most 1 | 0.3853 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
-| Delivered power against its target, -19 dBm into 1 Mohm | at most 1 | 0.9475 | % | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
-| Delivered power against its target, -10 dBm into 1 Mohm | at most 1 | 0.0227 | % | tt prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
-| Rail error implied by the capacitor's residual current, -16 dBm into 100 kohm | at most 1 | 0.4052 | mV | fast_hot prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
-| Rail error implied by the capacitor's residual current, -19 dBm into 1 Mohm | at most 1 | 0.8933 | mV | slow_cold prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
-| Rail error implied by the capacitor's residual current, -10 dBm into 1 Mohm | at most 1 | 0.7504 | mV | slow_cold prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
-| Available power that leaves the port into the L-match (10 dB return loss) | at least 90 | 99.577 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
-| Available power delivered at the rectifier pins through the L-match | at least 90 | 64.457 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | missed |
-| Rail at -19 dBm into 1 Mohm, searched from pre-charges of 0.80 V and 1.10 V | at most 5 | 1.602 | mV | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
-| Highest rail during the cold start at -10 dBm available, while the reference starts | at most 1.3 | 2.391 | V | slow_cold | core extracted, bias and pgood schematic | missed |
-| Highest rail while the pre-charged front end charges 100 pF at -16 dBm available | at most 1.3 | 1.1201 | V | slow_cold | core extracted, bias and pgood schematic | met |
+| Verilog-A model against transistors, rail at -16 dBm | at most 5 | 0.3238 | % | fast_hot | core extracted, bias and pgood schematic | met |
+| PCE of the Verilog-A model fitted at the corner, -16 dBm delivered into 100 kohm | at least 35 | 57.331 | % | tt | core extracted, bias and pgood schematic | met |
+| Input resistance of the model against the transistors', -16 dBm delivered into 30 kohm | at most 10 | 3.711 | % | fast_hot | core extracted, bias and pgood schematic | met |
+| Highest rail while C_store charges from 1.0 V through the rectifier's output resistance at -10 dBm | at most 1.3 | 1.2777 | V | slow_cold cstore=1n | core extracted, bias and pgood schematic | met |
+| Delivered power against its target, -16 dBm into 100 kohm | at most 1 | 0.3119 | % | fast_hot prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Delivered power against its target, -19 dBm into 1 Mohm | at most 1 | 0.2126 | % | fast_hot prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Delivered power against its target, -10 dBm into 1 Mohm | at most 1 | 0.0071 | % | fast_hot prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Rail error implied by the capacitor's residual current, -16 dBm into 100 kohm | at most 1 | 0.9571 | mV | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Rail error implied by the capacitor's residual current, -19 dBm into 1 Mohm | at most 1 | 0.2543 | mV | fast_hot prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Rail error implied by the capacitor's residual current, -10 dBm into 1 Mohm | at most 1 | 0.832 | mV | fast_hot prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Available power that leaves the port into the L-match (10 dB return loss) | at least 90 | 99.994 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
+| Available power delivered at the rectifier pins through the L-match | at least 90 | 65.955 | % | tt prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | missed |
+| Rail at -19 dBm into 1 Mohm, searched from pre-charges of 0.80 V and 1.10 V | at most 5 | 0.771 | mV | tt prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
+| Highest rail during the cold start at -10 dBm available, while the reference starts | at most 1.3 | 2.1962 | V | tt | core extracted, bias and pgood schematic | missed |
+| Highest rail while the pre-charged front end charges 100 pF at -16 dBm available | at most 1.3 | 1.1311 | V | slow_cold | core extracted, bias and pgood schematic | met |
 | Core rail current at 0.95 V with the reference running (limiter and rectifier reverse) | at most 0.25 | 0.24496 | uA | fast_hot sample 17 | core extracted, bias and pgood schematic | met |
 | Core rail current at 1.3 V with the reference running | at least 80 | 421 | uA | fast_hot sample 5 | core extracted, bias and pgood schematic | met |
 | Rail where the clamp takes 1 uA at the trimmed code, at 0 and 70 C | at least 1.1, at most 1.285 | 1.2407 | V | tt sample 14 | core extracted, bias and pgood schematic | met |
-| Highest rail while C_store charges from 1.0 V through the rectifier's output resistance at -10 dBm | at most 1.3 | 1.2777 | V | slow_cold cstore=1n | core extracted, bias and pgood schematic | met |
 | Rail current with no RF at 1.0 V at the extreme corners | at most 0.45 | 0.56217 | uA | fast_hot | core extracted, bias and pgood schematic | missed |
 | Trim code that the 27 C search picks, two codes inside either end over mismatch | at least 2, at most 13 | 11 |  | fast_hot sample 5 | core extracted, bias and pgood schematic | met |
 | Lowest untrimmed threshold that the search brings to 0.90 V with code 13 or below | at most 0.75 | 0.74576 | V | tt | core extracted, bias and pgood schematic | met |
 | Highest untrimmed threshold that the search brings to 0.90 V with code 2 or above | at least 1.08 | 1.1222 | V | tt | core extracted, bias and pgood schematic | met |
-| Rail at the first rise of power-good, 10 ms ramp with holds | at least 0.8 | 0.8988 | V | fast_hot | core extracted, bias and pgood schematic | met |
-| Power-good high after the end of the 10 ms ramp | at most 20 | 0 | us | tt | core extracted, bias and pgood schematic | met |
-| Reference current 20 us after the 10 ms ramp | at least 10 | 20.201 | nA | slow_cold | core extracted, bias and pgood schematic | met |
-| A stage with no RF from 10 mV to 100 mV of imbalance | at most 1 | 0.21017 | us | fast_hot | none | met |
-| PCE of the Verilog-A model fitted at the corner, -16 dBm delivered into 100 kohm | at least 35 | 57.489 | % | tt | core extracted, bias and pgood schematic | met |
-| Input resistance of the model against the transistors', -16 dBm delivered into 30 kohm | at most 10 | 3.6922 | % | fast_hot | core extracted, bias and pgood schematic | met |
+| A stage with no RF from 10 mV to 100 mV of imbalance | at most 1 | 0.21017 | us | fast_hot | core extracted | met |
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit 0f0d193, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml on 8 cores, 5419 s for the whole of CI).
+Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI).
 
 <!-- results end -->
 
-The cold start at slow_cold and fast_hot runs in signoff/coldstart.toml beside the main configuration, so its row stands in a table of its own.
+The cold start at slow_cold and fast_hot and the 10 ms ramp run in signoff/coldstart.toml beside the main configuration, so their rows stand in a table of their own.
 
 <!-- coldstart start -->
+
+| Row | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| Highest rail during the cold start at -10 dBm available, while the reference starts | at most 1.3 | 2.3977 | V | slow_cold | core extracted, bias and pgood schematic | missed |
+| Rail at the first rise of power-good, 10 ms ramp with holds | at least 0.8 | 0.8988 | V | fast_hot | core extracted, bias and pgood schematic | met |
+| Power-good high after the end of the 10 ms ramp | at most 20 | 0 | us | tt | core extracted, bias and pgood schematic | met |
+| Reference current 20 us after the 10 ms ramp | at least 10 | 20.201 | nA | slow_cold | core extracted, bias and pgood schematic | met |
+
+Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI).
 
 <!-- coldstart end -->
 
@@ -100,9 +106,9 @@ These need the following on PATH, the IHP SG13G2 PDK under `$PDK_ROOT`, and `$PY
 
 `make` prints the run's conditions, the source of each block (the core from its extraction, bias and pgood from their schematics, as signoff/harvest.toml sets them), and each figure in words with its unit. A figure that a row reads at exactly these conditions and at tt also shows the row's limit and whether signoff judged it met. Rows set at other conditions are left out, because signoff sim judges them at this run's conditions too. match_delivered_share prints missed, because with coils of Q 30 no low-pass L-match delivers the 90 % of the available power at the pins that the row asks, and the row stands in signoff/pending as out of reach. signoff sim exits with status 1 for that row, which the summary says, and `make` exits 0 once the run has printed its figures. signoff sim's whole output stays in build/make_run.log.
 
-On a fresh clone of commit 1006890 with an empty HOME, `make` took 4 min 48 s on one core, with a maximum resident set of 120552 kB (/usr/bin/time -v, on an 8-core machine shared with other runs). Building the netlists, the drawn core and the model alone took 7.5 s, and the rest is the rf_steady run: the trim search and six transient runs of the steady-state search.
+On a fresh clone of commit 512409a with an empty HOME, `make` took 1 min 20 s on one core, with a maximum resident set of 119560 kB (/usr/bin/time -v, on an 8-core machine with nothing else running). Building the netlists, the drawn core and the model takes about 8 s, and the rest is the rf_steady run: the trim search and four transient runs of the steady-state search.
 
-The time of `make test` is that of the CI run, given in the CPU time notes.
+`make test` took 2498 s on 8 cores in the fresh-clone CI run of commit 512409a, and its benches 5.4 core-hours (doc/cpu.rst), so a machine with fewer cores takes longer.
 
 signoff's last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
@@ -139,7 +145,7 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 | rf_steady | benches/rf_steady.sp through harvest/rf_steady.py | searches source level and pre-charge together until delivered power is within 1 % and the rail error that the capacitor's residual current implies is within 1 mV, then prints PCE, the rail and the match's shares; each run is 200 RF cycles with trap at 40 points a cycle, the last 50 averaged |
 | rf_precharge | harvest/rf_steady.py | the -19 dBm search from pre-charges of 0.80 V and 1.10 V |
 | pg_trim | benches/pg_trim.sp through harvest/pg_trim.py | one mismatch sample a run: the code nearest 0.90 V found bit by bit at 27 C with the mid code swept first and last, then the rising and falling thresholds at the corner temperature |
-| ramp, ramp_slow | harvest/ramp.py | the rail ramped from 0 to 1.2 V in 10 us, or in 10 ms with holds, at the code that the 27 C search picks |
+| ramp, ramp_slow | harvest/ramp.py | the rail ramped from 0 to 1.2 V in 10 us, or in 10 ms with holds (in signoff/coldstart.toml), at the code that the 27 C search picks |
 | idle | benches/idle.sp | rail current at 1.0 V with no RF, averaged from a transient whose stages start on their resolved side |
 | clamp_iv | benches/clamp_iv.sp | the 27 C code search and then, in one deck and one mismatch draw, at 0 and 70 C: the rail swept for the current at 1.3 V and the 1 uA knee, and a 3 us transient held at 0.95 V, its stages started on their resolved side, for the current there |
 | limiter_step | benches/limiter_step.sp through harvest/coded.py | no RF, the rail fed through the rectifier's output resistance at -10 dBm and stepped up from 1.0 V with 100 pF, 1 nF and 10 nF |
@@ -150,7 +156,7 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 | model | harvest/model_bench.py | the trim search; the rectifier with the rail held at 0.5, 0.8 and 1.1 V at three source levels (benches/model_rectifier.sp: delivered power, rail current, the pins' R and C from the fundamental); the limiter's DC sweep with the reference running (benches/model_limiter.sp); the fit of harvest/model_fit.py into a .model card for model/harvester.va; then rf_steady's search on the transistors and on the model (benches/model_rf.sp) at -16 dBm into 100 kohm (rail) and into 30 kohm (input resistance) |
 | model_fit | harvest/model_bench.py --fit-only | the same block runs and fit, and the model's own search at -16 dBm into 100 kohm for its PCE, without the transistors' searches |
 
-Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved with harvest/match.py at tt for -16 dBm into 100 kohm on the extracted core (commit 3337898), whose pins were 8.03 kohm in parallel with 0.189 pF in the converged rf_steady run of commit 0fd9b7e. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), signoff/coldstart.toml the cold start at slow_cold and fast_hot, and signoff/core.toml the drawn core alone.
+Every RF bench includes benches/rf_port.spice, the 50 ohm port with its L-match (42.83 nH a side with Q of 30, 135.4 fF across the pins). The L-match was solved with harvest/match.py at tt for -16 dBm into 100 kohm on the extracted core (commit 3337898), whose pins were 8.03 kohm in parallel with 0.189 pF in the converged rf_steady run of commit 0fd9b7e. signoff/crossings.toml runs the short benches at eight crossings of the specification's ranges (doc/crossings.rst), signoff/coldstart.toml the cold start at slow_cold and fast_hot and the 10 ms ramp, and signoff/core.toml the drawn core alone.
 
 ## Documents
 
