@@ -15,7 +15,7 @@ The whole CI run took 2498 s. harvest.toml's benches took 11320 core-seconds in 
 runs, crossings.toml's 4121 in 355 runs, coldstart.toml's 3998 in 5 runs and
 core.toml's 4, so 5.4 core-hours in all. CI is within the 45 minutes that the plan sets
 on 8 cores, but not within its 4 core-hours, nor the specification's 30 minutes, and a 2-core
-machine would need about 2.7 hours, so ci_cpu stays in signoff/pending. The Makefile runs
+machine would need about 2.7 hours, past the 7200 s at which a landing is refused, so ci_cpu stays in signoff/pending. The fresh-clone CI run of the next commit, c0796e4, which changed only documents, took 2513 s with the same worst figures. The Makefile runs
 core.toml first and then the other three side by side, harvest.toml on five cores, crossings.toml
 and coldstart.toml on two each. The cold start at tt (2035 s) is the last run to end,
 because signoff starts it after the searches of the locked rows that stand before

@@ -151,6 +151,17 @@ run, and a bracket whose end stays for two runs is bisected (commit 10693c6). Th
 settled in 5 runs at 1.20461 V (signoff sim rf_steady at tt, same commit).
 
 
+Bracket pinned by a run short of the target power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow_cold, -16 dBm into 100 kohm, the first run delivered 9 % under the target and
+discharged at 164 nA at 1.19 V. The target power reverses a current that small, but the run
+still bounded the bracket from above, and the next six runs crept towards 1.19 V (signoff sim
+rf_steady at slow_cold, commit 17961f5). A loose run now bounds the bracket only where its
+capacitor current exceeds the change in delivered power over the rail (commit 425dec9), and the
+row settled at 1.2034 V (signoff sim rf_steady at slow_cold, same commit).
+
+
 Rectifier latches and bench operating points
 --------------------------------------------
 
@@ -481,6 +492,15 @@ the rail has fallen 10 mV below its peak (commit d9359d0). With trap at 20 point
 slow_cold run took 1682 s among eight other runs on the 8 cores, PG rose at 13.19 us and the
 rail peaked at 2.3977 V, against 2.391 V with gear (signoff sim startup at slow_cold, commit
 d9359d0).
+
+Reference good read from a glitch at the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cold start took reference good as the first rise of GOOD over half the rail, and at
+slow_cold that came at 0.73 ns, while both sat near zero (signoff sim startup at slow_cold,
+commit d9359d0). The peak "since reference good" was then the run's own peak. The deck now takes
+the last rise before its stop test (commit aa28f0e), and the CI run of commit 512409a
+gave reference good at 13.19 us at slow_cold and 8.23 us at tt.
 
 Cold start at tt stopped before its peak
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
