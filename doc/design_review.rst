@@ -139,7 +139,8 @@ The first circuit was measured outside its sign-off corners with short runs on t
      - Power-good on 15 nA lags a rail moving at 10 mV/us, and every threshold bench is DC.
      - Risks ramp_pg_low
      - Follow 10 mV/us within 25 mV of the static thresholds.
-     - Open, no bench built (pg_slew, pending).
+     - Open. The built comparator fails it, because it falls late on a falling rail. No bench
+       of the project measures it yet (pg_slew, pending).
    * - D3
      - Untrimmed, the threshold runs from 0.78 V to 1.03 V, so the passive crossings trimmed
        at the ends of the code range.
