@@ -1,4 +1,4 @@
-limiter step: the rail fed through the rectifier's output resistance, no RF
+limiter step: the rail fed by the rectifier's Thevenin source, which steps at 2 us
 
 .param code=8
 .include benches/trim_straps.spice
@@ -7,39 +7,35 @@ xbias vrail ilim ithr icmp 0 bias
 xpgood vrail ithr icmp trim0 trim1 trim2 trim3 pg good 0 pgood
 xcw_ilim ilim 0 cparasitic c=19f
 cpg pg 0 10f
+.param cstore=100p
 cstore vrail 0 {cstore}
 rload vrail 0 1meg
 
 * FEED
-* The rectifier at -10 dBm delivered as a Thevenin source, at tt from two runs of
-* signoff sim signoff/harvest.toml rf_steady --corner tt --at prf_dbm=-10 --at rload=R
-* R = 10 kohm: rail 0.5918 V, 59.2 uA out (closed).
-* R = 22 kohm: rail 0.9408 V, 42.8 uA into the load and 13.9 uA into C_store, 56.6 uA out (its
-* last run; the search stopped at 20 runs with the rail still rising).
-* The two give 137 kohm and 8.7 V. rf_steady holds the delivered power, so the rectifier looks
-* like a stiff current source here. The source steps from 1.0 V, which holds the rail there,
-* to 8.7 V.
-vfeed feed 0 pwl(0 1.0 1u 1.0 1.01u 8.7)
-rfeed feed vrail 137k
+* The front end seen from the rail, an open-circuit voltage behind a resistance, switched at
+* tstep from (v0, r0) to (v1, r1). harvest/limiter_step.py sets both from RF runs with the rail
+* held, at the corner.
+.param v0=1.0
+.param r0=10
+.param v1=9.67
+.param r1=156k
+.param tstep=2u
+.param tstop=200u
+vvoc voc 0 pwl(0 {v0} {tstep} {v0} {tstep + 10n} {v1})
+vrth rth 0 pwl(0 {r0} {tstep} {r0} {tstep + 10n} {r1})
+bfeed 0 vrail i = (v(voc) - v(vrail)) / v(rth)
 
 * stage latches start resolved, as in clamp_iv
 .nodeset v(xcore.xrect.xstage1.a)=0 v(xcore.xrect.xstage1.b)=0.333 v(xcore.xrect.v1)=0.333
 .nodeset v(xcore.xrect.xstage2.a)=0.333 v(xcore.xrect.xstage2.b)=0.667 v(xcore.xrect.v2)=0.667
 .nodeset v(xcore.xrect.xstage3.a)=0.667 v(xcore.xrect.xstage3.b)=1.0
 
-.save v(vrail)
-.tran 10n 400u
+.save v(vrail) v(good) v(pg)
+* Steps are held to 50 ns, because with steps of up to 600 ns the 10 nF run at tt stopped on a
+* time step too small at 130 us.
+.tran 10n {tstop} 0 50n
 .control
 run
-let peak = -1
-let settled = -1
-meas tran peak max v(vrail)
-meas tran settled avg v(vrail) from=380u to=400u
-if peak < 0
-  echo "# the peak was not measured, so no figure is printed"
-else
-  echo "# settled rail $&settled V"
-  echo "vrail_peak_v = $&peak"
-end
+wrdata limiter_step.dat v(vrail) v(good) v(pg)
 .endc
 .end
