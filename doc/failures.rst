@@ -245,6 +245,39 @@ thirds of the rail between the output PMOS's leakage and the weak pull-down. No 
 reads a level from a rail that low, so the measure counts PG only above a 0.3 V rail, and the
 same run then held PG at 0 V until 0.92 V (schematic, commit d33038e).
 
+Knee operating point of limiter_step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+limiter_step's knee case solves its operating point with the -19 dBm feed, which at slow_cold is
+3.14 V behind 312 kohm. There the direct solution, gmin stepping and source stepping all failed,
+and ngspice's pseudo-transient fallback left the rail at 0.80 V with the reference stopped.
+Nodesets on the rail, GOOD and PG, or on every node of a point held at 1.2 V, did not help.
+Held through 10 ohm, the blocks took 1.5 uA at 1.200 V and 28 uA at 1.210 V, so the solution
+lies on a steep exponential behind a weak source. The bench now sweeps the held rail up from
+1.10 V in 1 mV steps and seeds the case with every node of the swept point nearest to where the
+blocks sink the feed, and the case then started at 1.2060 V with the reference running. At
+fast_hot the cold solution had converged, but at 1.2107 V against 1.2117 V seeded, with a 100
+pF peak of 1.3793 V against 1.3683 V, so every corner is seeded the same way. All of these were
+by-hand runs of harvest/limiter_step.py on the extracted core before commit 909764e.
+
+Feed level from one square-law step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One amplitude step that took the delivered power as the square of the source left limiter_step's
+-19 dBm feed 25.4 % high at slow_cold and 10.6 % low at fast_hot, because near the threshold the
+power grew as the 4.2 and the 3.3 power of the source. The steps after the first now follow the
+power law of the last two pairs until the power at 1.15 V is within 2 %, and one more pair
+brought both corners within 1.2 % (by-hand runs on the extracted core before commit 909764e, and
+signoff sim limiter_step at both corners, commit 909764e).
+
+Time step on the 10 nF limiter step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With steps of up to a two-thousandth of the run, 600 ns, the 10 nF hold case of limiter_step
+at tt stopped at 130.5 us on a time step too small at node trim0, after its peak. Steps are now
+held to 50 ns, and the same case then ran for 1 ms. At 20 ns the 100 pF peak moved by under
+1 uV (by-hand runs on the extracted core before commit 909764e).
+
 
 Limiter
 -------
@@ -347,6 +380,19 @@ adaptive tail fired in bursts about 8 us apart instead of staying grown, and a f
 mirror did not help (by-hand schematic runs, commit not recorded). The cold start's end rail of
 2.365 V at slow_cold, 1 us after PG (fresh-clone CI run of commit 6524a8d), is the same fault,
 open under startup_rail_max.
+
+Rail step with the reference running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+limiter_step first fed the rail from 8.7 V behind 137 kohm, fitted once at tt, and started it
+from a 1.0 V source behind that resistance and the 1 Mohm load, so the rail began at 0.91 V at tt
+and 0.87 V at slow_cold, and the row read at most 1.2777 V (fresh-clone CI run of commit
+512409a). With the feed measured at each corner and the rail held at 1.0 V until the step, the
+100 pF peak is 1.3503 V at tt, 1.4000 V at slow_cold and 1.2983 V at fast_hot. Stepped from the
+knee, where the -19 dBm feed holds the rail, it is 1.3683 V at fast_hot (signoff sim
+limiter_step at each corner, commit 909764e). After reference good the clamp gate is lifted only
+by CC's coupling from the rail, because the amplifier drives it with a few nanoamps. A mend of
+the limiter is open, and the five rows stand in signoff/pending.
 
 Limiter bias mirror on the whole reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

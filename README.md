@@ -1,6 +1,6 @@
 # wellspring-harvest
 
-wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.3977 V at slow_cold, -10 dBm available into 100 pF, in the fresh-clone CI run of commit 512409a), which stands open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
+wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V in steady state once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.3977 V at slow_cold, -10 dBm available into 100 pF, in the fresh-clone CI run of commit 512409a). With the reference running, a step of the input to -10 dBm from a 1.0 V rail or from the knee still passes 1.3 V (1.4000 V at slow_cold with 100 pF, signoff sim limiter_step, commit 909764e). Both stand open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
 
 ```
  50 ohm port   L-match (board)         core (drawn)                         housekeeping
@@ -37,7 +37,11 @@ Every row of the specification and the project's own rows, as the last whole sig
 | Verilog-A model against transistors, rail at -16 dBm | at most 5 | 0.3238 | % | fast_hot | core extracted, bias and pgood schematic | met |
 | PCE of the Verilog-A model fitted at the corner, -16 dBm delivered into 100 kohm | at least 35 | 57.331 | % | tt | core extracted, bias and pgood schematic | met |
 | Input resistance of the model against the transistors', -16 dBm delivered into 30 kohm | at most 10 | 3.711 | % | fast_hot | core extracted, bias and pgood schematic | met |
-| Highest rail while C_store charges through the rectifier's output resistance at -10 dBm, from the rail that a 1.0 V source behind that resistance and 1 Mohm holds, below 1.0 V. From a true 1.0 V the rail passes 1.3 V at tt and slow_cold, which fails | at most 1.3 | 1.2777 | V | slow_cold cstore=1n | core extracted, bias and pgood schematic | met |
+| Highest rail when the -10 dBm feed measured at the corner steps on with the rail held at 1.0 V until the step, 100 pF | at most 1.3 | 1.4000 | V | slow_cold | core extracted, bias and pgood schematic | missed |
+| Highest rail when the -10 dBm feed measured at the corner steps on with the rail held at 1.0 V until the step, 1 nF | at most 1.3 | 1.3997 | V | slow_cold | core extracted, bias and pgood schematic | missed |
+| Highest rail when the -10 dBm feed measured at the corner steps on with the rail held at 1.0 V until the step, 10 nF | at most 1.3 | 1.3741 | V | slow_cold | core extracted, bias and pgood schematic | missed |
+| Highest rail when the -10 dBm feed measured at the corner steps on with the rail on the knee, where the -19 dBm feed measured at the corner holds it with the reference running, 100 pF | at most 1.3 | 1.3683 | V | fast_hot | core extracted, bias and pgood schematic | missed |
+| Highest rail when the -10 dBm feed measured at the corner steps on with the rail on the knee, where the -19 dBm feed measured at the corner holds it with the reference running, 1 nF | at most 1.3 | 1.3563 | V | fast_hot | core extracted, bias and pgood schematic | missed |
 | Delivered power against its target, -16 dBm into 100 kohm | at most 1 | 0.3119 | % | fast_hot prf_dbm=-16 rload=100000 | core extracted, bias and pgood schematic | met |
 | Delivered power against its target, -19 dBm into 1 Mohm | at most 1 | 0.2126 | % | fast_hot prf_dbm=-19 rload=1000000 | core extracted, bias and pgood schematic | met |
 | Delivered power against its target, -10 dBm into 1 Mohm | at most 1 | 0.0071 | % | fast_hot prf_dbm=-10 rload=1000000 | core extracted, bias and pgood schematic | met |
@@ -58,7 +62,7 @@ Every row of the specification and the project's own rows, as the last whole sig
 | Highest untrimmed threshold that the search brings to 0.90 V with code 2 or above | at least 1.08 | 1.1222 | V | tt | core extracted, bias and pgood schematic | met |
 | A stage with no RF from 10 mV to 100 mV of imbalance | at most 1 | 0.21017 | us | fast_hot | core extracted | met |
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI).
+Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI). The five limiter step rows are newer than that run, and their figures come from signoff sim limiter_step at tt, slow_cold and fast_hot, one corner a run, on commit 909764e.
 
 <!-- results end -->
 
@@ -148,7 +152,7 @@ The Makefile netlists the leaves with xschem and joins them into build/cells/, w
 | ramp, ramp_slow | harvest/ramp.py | the rail ramped from 0 to 1.2 V in 10 us, or in 10 ms with holds (in signoff/coldstart.toml), at the code that the 27 C search picks |
 | idle | benches/idle.sp | rail current at 1.0 V with no RF, averaged from a transient whose stages start on their resolved side |
 | clamp_iv | benches/clamp_iv.sp | the 27 C code search and then, in one deck and one mismatch draw, at 0 and 70 C: the rail swept for the current at 1.3 V and the 1 uA knee, and a 3 us transient held at 0.95 V, its stages started on their resolved side, for the current there |
-| limiter_step | benches/limiter_step.sp through harvest/coded.py | no RF, the rail fed through the rectifier's output resistance at -10 dBm, with 100 pF, 1 nF and 10 nF; its source steps from 1.0 V, which behind 137 kohm and 1 Mohm starts the rail below 1.0 V |
+| limiter_step | harvest/limiter_step.py with benches/model_rectifier.sp and benches/limiter_step.sp | the trim search; the front end's Thevenin source at the corner, fitted through two RF runs with the rail held at 1.00 V and 1.15 V, at the source level that delivers -10 dBm (and -19 dBm) at 1.15 V within 2 %; then, with no RF, the -10 dBm source stepped on at 2 us from a rail held at 1.0 V through 10 ohm (100 pF, 1 nF and 10 nF) and from the knee that the -19 dBm source holds (100 pF and 1 nF), each started with the reference running and PG high |
 | loop | harvest/loop.py | limiter loop broken at the clamp gate by a Tian probe, fed through the rectifier's output resistance, clamp at 5 uA, 50 uA and the -10 dBm current, 100 pF and 10 nF |
 | latch_resolve | benches/latch_resolve.sp | time for a stage with no RF to leave its symmetric point from a 10 mV imbalance |
 | startup | benches/startup.sp through harvest/coded.py | -10 dBm available, empty rail, 100 pF and 1 Mohm, stopped once PG has held 1 us (at tt, for pg_frac) and the rail has fallen 10 mV below its peak since reference good; signoff/coldstart.toml runs slow_cold and fast_hot beside the main configuration, without the hold |
