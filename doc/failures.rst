@@ -391,8 +391,18 @@ and 0.87 V at slow_cold, and the row read at most 1.2777 V (fresh-clone CI run o
 100 pF peak is 1.3503 V at tt, 1.4000 V at slow_cold and 1.2983 V at fast_hot. Stepped from the
 knee, where the -19 dBm feed holds the rail, it is 1.3683 V at fast_hot (signoff sim
 limiter_step at each corner, commit 909764e). After reference good the clamp gate is lifted only
-by CC's coupling from the rail, because the amplifier drives it with a few nanoamps. A mend of
-the limiter is open, and the five rows stand in signoff/pending.
+by CC's coupling from the rail, because the amplifier drives it with a few nanoamps. From 1.0 V
+the gate must rise 0.35 to 0.40 V (tt, slow_cold) while the rail may rise 0.3 V, and from the
+knee 0.12 to 0.16 V while the rail may rise 0.08 to 0.10 V.
+
+Three attempts at a mend were run on the schematic and not kept (limiter_step, attempts 1 to 3):
+a faster tap with a capacitor on the adaptive tail, a boost fed from the rail's slew, and a floor
+under the clamp gate. A node that idles at a nanoamp must swing about 0.25 V before it carries
+the microamps that the gate needs, so no slew-fed boost acts within the knee start's 0.1 V. The
+floor held every hold start below 1.3 V, but it adds leakage at fast_hot, where clamp_at_095 has
+5 nA left, and every sizing that kept the leakage off left the hold start over 1.3 V at tt. The
+five rows stand in signoff/pending. A fix needs a floor that is exactly off at the hot corners and
+a stage whose idle current comes from the clamp's own current, which is microamps on the knee.
 
 Limiter bias mirror on the whole reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
