@@ -144,6 +144,6 @@ bench held the stages resolved and the limiter's bias mirror was cut (doc/failur
      - core extracted, bias and pgood schematic
      - met
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI).
+Figures from the sign-off run of .ci/run on a fresh clone of commit 73e5826, 2026-12-27 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2174 s for the whole of CI).
 
 .. results end

@@ -196,8 +196,8 @@ The first circuit was measured outside its sign-off corners with short runs on t
      - Blocks limiter_loop
      - Both, with the tail growing beyond about 20 mV of error.
      - limiter_step from a rail held at 1.0 V (100 pF to 10 nF) or on the knee, fed at the
-       corner. Open: 1.4000 V at slow_cold and 1.3683 V at fast_hot (signoff sim, commit
-       909764e), because CC alone lifts the gate.
+       corner. Open: 1.4000 V at slow_cold and 1.3683 V at fast_hot (CI 73e5826), because CC
+       alone lifts the gate.
    * - T4
      - A 1 % test on the capacitor's current cannot close on a clamped rail, and mismatch
        samples on rf_steady would use up CI's time.

@@ -270,6 +270,17 @@ power law of the last two pairs until the power at 1.15 V is within 2 %, and one
 brought both corners within 1.2 % (by-hand runs on the extracted core before commit 909764e, and
 signoff sim limiter_step at both corners, commit 909764e).
 
+Feed source below the rectifier's threshold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic at fast_hot, limiter_step's first -19 dBm source (0.0994 V) delivered
+1.126 uW with the rail held at 1.00 V, and at 1.15 V the pins gave power back, so the bench
+stopped. The extracted core had taken it. The pins now raise a NoPowerError of their own, on
+which the bench raises the source by 3 dB and goes on, and up to six pairs are run, because the
+power then grew as about the seventh power of the source. The same run then closed at
+12.709 uW after five pairs (signoff sim limiter_step at fast_hot on the schematic, commit
+73e5826 with the change).
+
 Time step on the 10 nF limiter step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -395,14 +406,18 @@ by CC's coupling from the rail, because the amplifier drives it with a few nanoa
 the gate must rise 0.35 to 0.40 V (tt, slow_cold) while the rail may rise 0.3 V, and from the
 knee 0.12 to 0.16 V while the rail may rise 0.08 to 0.10 V.
 
-Three attempts at a mend were run on the schematic and not kept (limiter_step, attempts 1 to 3):
-a faster tap with a capacitor on the adaptive tail, a boost fed from the rail's slew, and a floor
-under the clamp gate. A node that idles at a nanoamp must swing about 0.25 V before it carries
-the microamps that the gate needs, so no slew-fed boost acts within the knee start's 0.1 V. The
-floor held every hold start below 1.3 V, but it adds leakage at fast_hot, where clamp_at_095 has
-5 nA left, and every sizing that kept the leakage off left the hold start over 1.3 V at tt. The
-five rows stand in signoff/pending. A fix needs a floor that is exactly off at the hot corners and
-a stage whose idle current comes from the clamp's own current, which is microamps on the knee.
+Four attempts at a mend were run on the schematic and not kept (limiter_step, attempts 1 to 4):
+a faster tap with a capacitor on the adaptive tail, a boost fed from the rail's slew, a floor
+under the clamp gate, and a boost biased by the clamp's current above a threshold. A node that
+idles at a nanoamp must swing about 0.25 V before it carries the microamps that the gate needs,
+so no slew-fed boost acts within the knee start's 0.1 V. The floor held every hold start below
+1.3 V, but it adds leakage at fast_hot, where clamp_at_095 has 5 nA left, and every sizing that
+kept the leakage off left the hold start over 1.3 V at tt. The clamp-biased boost either tracked
+the clamp too closely to help or, with its sink held, fought the whole rise from 1.0 V and left
+the rail below the knee. The five rows stand in signoff/pending. A fix needs a floor that is
+exactly off at the hot corners, and a stage that compares the rail with the knee rather than
+with its own recent level, with an idle current taken from the clamp's own current above a
+threshold, which is microamps on the knee and nothing below it.
 
 Limiter bias mirror on the whole reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,7 +13,8 @@ LEVELS_DBM = (-10.0, -19.0)
 HOLDS_V = (1.00, 1.15)     # both below the knee, where the clamp takes a fraction of a microamp
 AT_V = 1.3                 # the feed's current is also printed here
 POWER_TOLERANCE = 0.02     # delivered power at the upper hold against the level
-MAX_PAIRS = 4
+MAX_PAIRS = 6
+RAISE = math.sqrt(2.0)     # source step when the pins give power back
 # rf_steady's 120 cycles, the last 40 averaged. Against 300 cycles with the last 200 averaged
 # (--feed-check at tt, extracted core), the -10 dBm currents at 1.00 and 1.15 V agreed within
 # 0.17 % and the current at 1.3 V within 0.04 %, though the fit moved from 9.674 V behind
@@ -99,7 +100,7 @@ def next_amplitude(target, tried):
     if len(tried) > 1:
         (a0, p0), (a1, p1) = tried[-2:]
         if a0 != a1 and p0 > 0 and p1 > 0:
-            exponent = min(6.0, max(1.0, math.log(p1 / p0) / math.log(a1 / a0)))
+            exponent = min(8.0, max(1.0, math.log(p1 / p0) / math.log(a1 / a0)))
     return amplitude * (target / power) ** (1.0 / exponent)
 
 
@@ -108,10 +109,22 @@ def feed(folder, level, code, settings=FEED_SETTINGS):
     target = rf_steady.dbm_to_w(level)
     amplitude, _ = rf_steady.starting_point(level, 1e6)
     tried = []
+    power = 0.0
     for attempt in range(1, MAX_PAIRS + 1):
-        runs = [held_run(folder, f"feed_{level_name(level)}_{attempt}_{1000 * hold:.0f}mv",
-                         amplitude, hold, code, settings) for hold in HOLDS_V]
-        power = runs[-1][0]
+        # A source below the rectifier's threshold at the upper hold gives power back at the
+        # pins (the schematic at fast_hot, -19 dBm, first source), so it is raised by 3 dB.
+        try:
+            upper = held_run(folder, f"feed_{level_name(level)}_{attempt}_{1000 * HOLDS_V[-1]:.0f}mv",
+                             amplitude, HOLDS_V[-1], code, settings)
+        except waveform.NoPowerError:
+            print(f"# {level:g} dBm: no power taken at {HOLDS_V[-1]} V with {amplitude:.5g} V, "
+                  f"source raised by 3 dB", flush=True)
+            amplitude *= RAISE
+            continue
+        lower = held_run(folder, f"feed_{level_name(level)}_{attempt}_{1000 * HOLDS_V[0]:.0f}mv",
+                         amplitude, HOLDS_V[0], code, settings)
+        runs = [lower, upper]
+        power = upper[0]
         if power <= 0:
             raise waveform.MeasureError(f"the run at {HOLDS_V[-1]} V delivered no power")
         tried.append((amplitude, power))

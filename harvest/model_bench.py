@@ -36,7 +36,7 @@ def pins(time, vp, ip, vn, inn, measured=None):
         raise waveform.MeasureError("no RF at the pins")
     admittance = i1 / v1
     if admittance.real <= 0:
-        raise waveform.MeasureError("the pins do not take power at the fundamental")
+        raise waveform.NoPowerError("the pins do not take power at the fundamental")
     return power, 1.0 / admittance.real, admittance.imag / (2 * math.pi * rf_steady.FREQUENCY)
 
 

@@ -5,6 +5,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NoPowerError(MeasureError):
+    """The pins give power back at the fundamental, as a rectifier below its threshold does."""
+
+
 def window_mean(time, values, start, stop):
     """Time average of a sampled waveform over [start, stop], trapezoidal on its own grid."""
     time = np.asarray(time, dtype=float)

@@ -143,3 +143,34 @@ def test_amplitude_steps_follow_the_measured_power_law():
     # power as the fourth power of the source
     tried = [(0.1, 10.0e-6), (0.11, 10.0e-6 * 1.1 ** 4)]
     assert limiter_step.next_amplitude(target, tried) == pytest.approx(0.1 * (target / 10.0e-6) ** 0.25, rel=1e-9)
+
+
+# SOURCE BELOW THE RECTIFIER'S THRESHOLD
+
+def test_feed_raises_a_source_that_the_pins_do_not_take(monkeypatch, tmp_path):
+    target = 1e-3 * 10 ** (-19 / 10)
+    calls = []
+
+    def fake_run(folder, name, amplitude, hold, code, settings=None):
+        calls.append((amplitude, hold))
+        if amplitude < 0.12:
+            raise limiter_step.waveform.NoPowerError("the pins do not take power at the fundamental")
+        power = target * (amplitude / 0.14) ** 2
+        return power, (VOC - hold) / ROUT
+
+    monkeypatch.setattr(limiter_step, "held_run", fake_run)
+    found = limiter_step.feed(tmp_path, -19.0, 8)
+    first = calls[0][0]
+    assert calls[1] == (pytest.approx(first * np.sqrt(2.0)), 1.15)
+    assert found["voc"] == pytest.approx(VOC, rel=1e-9)
+    assert found["rout"] == pytest.approx(ROUT, rel=1e-9)
+    assert found["pdel"] == pytest.approx(target, rel=0.02)
+
+
+def test_feed_fails_when_the_pins_never_take_power(monkeypatch, tmp_path):
+    def fake_run(*args, **kwargs):
+        raise limiter_step.waveform.NoPowerError("the pins do not take power at the fundamental")
+
+    monkeypatch.setattr(limiter_step, "held_run", fake_run)
+    with pytest.raises(MeasureError):
+        limiter_step.feed(tmp_path, -19.0, 8)

@@ -46,4 +46,5 @@ adds 12.5 nA at 0.95 V at fast_hot, more than the 5 nA that clamp_at_095 has lef
 held at 1.0 V already stays below 1.3 V without a floor (1.2893 V). The floor barely moves the
 knee start, where the gate must rise 0.12 to 0.16 V while the rail may rise 0.08 to 0.10 V. A fix
 needs a floor that is exactly off at the hot corners and, for the knee start, a stage whose idle
-current comes from the clamp's own current, which is microamps on the knee.
+current is the part of the clamp's own current above a threshold, which is microamps on the knee
+and nothing below it, so that clamp_at_095 does not pay for it.

@@ -1,6 +1,6 @@
 # wellspring-harvest
 
-wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V in steady state once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.3977 V at slow_cold, -10 dBm available into 100 pF, in the fresh-clone CI run of commit 512409a). With the reference running, a step of the input to -10 dBm from a 1.0 V rail or from the knee still passes 1.3 V (1.4000 V at slow_cold with 100 pF, signoff sim limiter_step, commit 909764e). Both stand open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
+wellspring-harvest is the RF energy-harvesting front end of a battery-free implant or patch chip on IHP SG13G2. A 953 MHz differential signal from a 50 ohm antenna port arrives through an off-chip L-match. A three-stage cross-coupled differential-drive (CCDD) rectifier charges the storage rail VRAIL, in which each stage's PMOS and NMOS gates are driven by the opposite RF node, so the loss is a drain-source drop rather than a threshold (Mahmoud et al., "Efficiency Improvement of Differential Drive Rectifier for Wireless Power Transfer Applications", 2016, section II.A). A shunt limiter holds VRAIL at or below 1.3 V in steady state once the reference runs. Before that nothing bounds the rail, so a fast cold start overshoots (2.3977 V at slow_cold, -10 dBm available into 100 pF, in the fresh-clone CI run of commit 512409a). With the reference running, a step of the input to -10 dBm from a 1.0 V rail or from the knee still passes 1.3 V (1.4000 V at slow_cold with 100 pF, in the fresh-clone CI run of commit 73e5826). Both stand open in signoff/pending. A beta-multiplier reference biases the limiter and a trimmed power-good comparator, which raises PG when VRAIL passes 0.90 V.
 
 ```
  50 ohm port   L-match (board)         core (drawn)                         housekeeping
@@ -37,7 +37,7 @@ Every row of the specification and the project's own rows, as the last whole sig
 | Verilog-A model against transistors, rail at -16 dBm | at most 5 | 0.3238 | % | fast_hot | core extracted, bias and pgood schematic | met |
 | PCE of the Verilog-A model fitted at the corner, -16 dBm delivered into 100 kohm | at least 35 | 57.331 | % | tt | core extracted, bias and pgood schematic | met |
 | Input resistance of the model against the transistors', -16 dBm delivered into 30 kohm | at most 10 | 3.711 | % | fast_hot | core extracted, bias and pgood schematic | met |
-| Highest rail when the -10 dBm feed measured at the corner steps on with the rail held at 1.0 V until the step, 100 pF | at most 1.3 | 1.4000 | V | slow_cold | core extracted, bias and pgood schematic | missed |
+| Highest rail when the -10 dBm feed measured at the corner steps on with the rail held at 1.0 V until the step, 100 pF | at most 1.3 | 1.4 | V | slow_cold | core extracted, bias and pgood schematic | missed |
 | Highest rail when the -10 dBm feed measured at the corner steps on with the rail held at 1.0 V until the step, 1 nF | at most 1.3 | 1.3997 | V | slow_cold | core extracted, bias and pgood schematic | missed |
 | Highest rail when the -10 dBm feed measured at the corner steps on with the rail held at 1.0 V until the step, 10 nF | at most 1.3 | 1.3741 | V | slow_cold | core extracted, bias and pgood schematic | missed |
 | Highest rail when the -10 dBm feed measured at the corner steps on with the rail on the knee, where the -19 dBm feed measured at the corner holds it with the reference running, 100 pF | at most 1.3 | 1.3683 | V | fast_hot | core extracted, bias and pgood schematic | missed |
@@ -62,7 +62,7 @@ Every row of the specification and the project's own rows, as the last whole sig
 | Highest untrimmed threshold that the search brings to 0.90 V with code 2 or above | at least 1.08 | 1.1222 | V | tt | core extracted, bias and pgood schematic | met |
 | A stage with no RF from 10 mV to 100 mV of imbalance | at most 1 | 0.21017 | us | fast_hot | core extracted | met |
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI). The five limiter step rows are newer than that run, and their figures come from signoff sim limiter_step at tt, slow_cold and fast_hot, one corner a run, on commit 909764e.
+Figures from the sign-off run of .ci/run on a fresh clone of commit 73e5826, 2026-12-27 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2174 s for the whole of CI).
 
 <!-- results end -->
 
@@ -77,7 +77,7 @@ The cold start at slow_cold and fast_hot and the 10 ms ramp run in signoff/colds
 | Power-good high after the end of the 10 ms ramp | at most 20 | 0 | us | tt | core extracted, bias and pgood schematic | met |
 | Reference current 20 us after the 10 ms ramp | at least 10 | 20.201 | nA | slow_cold | core extracted, bias and pgood schematic | met |
 
-Figures from the sign-off run of .ci/run on a fresh clone of commit 512409a, 2026-12-26 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2498 s for the whole of CI).
+Figures from the sign-off run of .ci/run on a fresh clone of commit 73e5826, 2026-12-27 (signoff run signoff/harvest.toml beside signoff/crossings.toml and signoff/coldstart.toml on 8 cores, 2174 s for the whole of CI).
 
 <!-- coldstart end -->
 
@@ -112,7 +112,7 @@ These need the following on PATH, the IHP SG13G2 PDK under `$PDK_ROOT`, and `$PY
 
 On a fresh clone of commit 512409a with an empty HOME, `make` took 1 min 20 s on one core, with a maximum resident set of 119560 kB (/usr/bin/time -v, on an 8-core machine with nothing else running). Building the netlists, the drawn core and the model takes about 8 s, and the rest is the rf_steady run: the trim search and four transient runs of the steady-state search.
 
-`make test` took 2498 s on 8 cores in the fresh-clone CI run of commit 512409a, and its benches 5.4 core-hours (doc/cpu.rst), so a machine with fewer cores takes longer.
+`make test` took 2174 s on 8 cores in the fresh-clone CI run of commit 73e5826, and its benches 4.7 core-hours (doc/cpu.rst), so a machine with fewer cores takes longer.
 
 signoff's last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which CI prints.
 
