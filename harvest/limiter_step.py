@@ -72,16 +72,7 @@ def held_run(folder, name, amplitude, hold_v, code, settings=FEED_SETTINGS):
     blocks again, so the feed reads low by their current (0.24 uA at tt and 0.56 uA at
     fast_hot at 1.0 V, idle), about 1 % of the -10 dBm feed.
     """
-    cycles, measured, points, method = settings
-    values = {"asrc": amplitude, "hold_v": hold_v, "code": code, "points": points,
-              "cycles": cycles, "measured": measured}
-    path = ngspice.run_template("benches/model_rectifier.sp", values, folder, name,
-                                "model_rectifier.dat", method=method)
-    time, columns = ngspice.read_wrdata(path, 5)
-    vp, ip, vn, inn, ihold = columns
-    power, _, _ = model_bench.pins(time, vp, ip, vn, inn, measured)
-    start, stop = rf_steady.last_cycles(time, measured)
-    current = waveform.window_mean(time, ihold, start, stop)
+    power, current, _, _ = model_bench.held_rail_run(folder, name, amplitude, hold_v, code, settings)
     print(f"# {name}: asrc {amplitude:.5g} V, delivered {1e6 * power:.3f} uW, "
           f"into the rail {1e6 * current:.3f} uA at {hold_v:.2f} V", flush=True)
     return power, current

@@ -40,24 +40,30 @@ def pins(time, vp, ip, vn, inn, measured=None):
     return power, 1.0 / admittance.real, admittance.imag / (2 * math.pi * rf_steady.FREQUENCY)
 
 
+def held_rail_run(folder, name, amplitude, hold_v, code, settings=BLOCK_SETTINGS):
+    """Delivered power, current into the held rail, and the pins' resistance and capacitance."""
+    cycles, measured, points, method = settings
+    values = {"asrc": amplitude, "hold_v": hold_v, "code": code, "points": points,
+              "cycles": cycles, "measured": measured}
+    path = ngspice.run_template("benches/model_rectifier.sp", values, folder, name,
+                                "model_rectifier.dat", method=method)
+    time, columns = ngspice.read_wrdata(path, 5)
+    vp, ip, vn, inn, ihold = columns
+    power, rin, cin = pins(time, vp, ip, vn, inn, measured)
+    start, stop = rf_steady.last_cycles(time, measured)
+    # the holding source takes what the front end pushes into the rail
+    irail = waveform.window_mean(time, ihold, start, stop)
+    return power, irail, rin, cin
+
+
 def rectifier_runs(folder, code):
     """One row a run: p_w, vrail_v, irail_a (into the rail, before housekeeping), rin_ohm, cin_f."""
-    cycles, measured, points, method = BLOCK_SETTINGS
     rows = []
     for level in LEVELS_DBM:
         amplitude, _ = rf_steady.starting_point(level, 1e6)
         for rail in RAILS_V:
             name = f"rect_{level:+.0f}dbm_{1000 * rail:.0f}mv".replace("+", "p").replace("-", "m")
-            values = {"asrc": amplitude, "hold_v": rail, "code": code, "points": points,
-                      "cycles": cycles, "measured": measured}
-            path = ngspice.run_template("benches/model_rectifier.sp", values, folder, name,
-                                        "model_rectifier.dat", method=method)
-            time, columns = ngspice.read_wrdata(path, 5)
-            vp, ip, vn, inn, ihold = columns
-            power, rin, cin = pins(time, vp, ip, vn, inn, measured)
-            start, stop = rf_steady.last_cycles(time, measured)
-            # the holding source takes what the front end pushes into the rail
-            irail = waveform.window_mean(time, ihold, start, stop)
+            power, irail, rin, cin = held_rail_run(folder, name, amplitude, rail, code)
             rows.append((power, rail, irail, rin, cin))
             print(f"# {name}: delivered {1e6 * power:.3f} uW, into the rail {1e6 * irail:.3f} uA, "
                   f"pins {rin:.0f} ohm and {1e15 * cin:.1f} fF", flush=True)
